@@ -1,0 +1,33 @@
+* ============================================================================
+* trim_fixture.inc   channel held at mid-scale for one decision
+* ============================================================================
+*
+* The switch tracks until the clock edge at 25 ns, the comparator decides
+* while the clock is low from 31.25 ns, and the decision is read at 37 ns.
+
+vvddh  vddh   0 {vddh}
+vvdd   vdd    0 {vdd}
+vbench vbench 0 {vdd}
+vref_source vref_source 0 1.0
+rref   vref_source vref 10
+
+.param period = 12.5n
+vclk   clk_source 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
+xclk   clk_pin clk_source vbench 0 sg13g2_buf_4
+vsample sample_source 0 pwl(0 {vdd} {2 * period} {vdd} {2 * period + 100p} 0)
+xsample sample_d sample_source vbench 0 sg13g2_buf_2
+
+vin_source vin_source 0 dc 0.55
+rin vin_source vin 1k
+
+vcode_high code_high 0 {vdd}
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xdut vddh vdd 0 vref vin clk_pin
++ trim4 trim3 trim2 trim1 trim0
++ sample_d code_high 0 0 0 0 0 0 0 0 0
++ dec_d clk_d rivet_analog

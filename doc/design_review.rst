@@ -1,0 +1,101 @@
+=====================================
+rivet-sampler design review findings
+=====================================
+
+1 Scope
+=======
+
+The architecture was read against the specification and its locked limits
+before any circuit was drawn. The failing cases below were worked by hand from
+the kit's model files; none was simulated at the time of the review. Each row
+names the test or sign-off run that now covers the case.
+
+2 Findings
+==========
+
+The first review produced the findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A trim search at the threshold stops on the last code before the sign
+       flips, so up to a whole step (1.5 mV) is left and one sample in five
+       misses 1.2 mV.
+     - serious
+     - The search input sits half a step above VCM, so the search ends on the
+       code nearest zero. The step is held between 1.5 and 1.7 mV.
+     - tcltest ``trim.test`` (+4.4 mV gives code 19, +8.9 mV gives 22, both
+       signs, residue sweep), trim bench row offset_trimmed over 30 samples.
+   * - R2
+     - One cap_cmim per bit makes the edge share fall with weight, so code
+       511 goes missing and the model SNDR drops to about 54.7 dB.
+     - serious
+     - Bit k is 2^k repeated unit instances and the dummy one more unit, with
+       no m=.
+     - The CDAC generator ``gen_cdac.tcl``, adc_ramp row conversion_ramp;
+       the model rows sndr and model_agreement once the model exists.
+   * - R3
+     - A trim step made by unbalancing the load scales with kT/q, so a
+       +12 mV sample trimmed at 27 C drifts over a 5.8 mV span.
+     - serious
+     - Binary-weighted auxiliary pairs at the input pair's current density,
+       driven by a VREF divider, make a step that does not follow
+       temperature.
+     - trim bench row offset_drift, with the step printed at -40, 27 and
+       105 C.
+   * - R4
+     - The noise budget had no margin and was summed at 27 C, reaching
+       55.6 dB at slow_hot.
+     - serious
+     - Every entry is budgeted at slow_hot with 1 dB of margin (total
+       398 uV, 57.0 dB).
+     - Model row sndr at every corner (the model is not built yet and the
+       row is pending).
+   * - R5
+     - M6 leaves saturation at Vout = 0.15 V and 105 C, so the gain falls to
+       61 dB.
+     - serious
+     - M6 runs at an inversion coefficient of 0.3 or less at 105 C and the
+       first stage is cascoded.
+     - loop bench rows dc_gain and phase_margin at vin = 0.15 V, hold 0
+       and 1, every corner.
+   * - R6
+     - The top-plate parasitic scales the DAC steps but not the input, so
+       with VCM = VREF/2 the codes clip at 0.982 V.
+     - serious
+     - VCM = 0.55 VREF from a 9:11 rppd divider, which centres the window.
+       Bottom-plate sampling was not chosen because it adds ten input
+       switches.
+     - adc_ramp row conversion_ramp, whose last conversion is at exactly
+       1.0 V, every corner.
+   * - R7
+     - At ss, -40 C, VDD 1.08 V and VDDH 3.6 V the level shifter's
+       pull-down is weakest against its pull-up, and its delay reaches the
+       first comparison.
+     - moderate
+     - The shifter is sized for a current ratio of at least 3 at that
+       crossing.
+     - The level-shifter block bench at that crossing, run once outside CI
+       (see the design notes).
+   * - R8
+     - An input above the range reaches the comparator's lv gates through
+       the driver and the switch.
+     - moderate
+     - No clamp on the sampling node, because it would add nonlinear
+       capacitance and leakage. The absolute maximum VIN is 1.32 V.
+     - The datasheet's absolute maximum table (not written yet) and one
+       settle run to 1.32 V (not run yet).
+   * - R9
+     - The SAR control runs in Verilator and draws no supply current, so
+       the power row misses it.
+     - moderate
+     - adc_sine adds a transistor-level run of the synthesized control over
+       two conversions and prints each share.
+     - adc_sine row power, with the logic's share printed.

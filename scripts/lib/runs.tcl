@@ -1,0 +1,88 @@
+# ============================================================================
+# runs.tcl   decks of command benches and their supply figures
+# ============================================================================
+
+namespace eval runs {}
+
+# Deck with the corner header and cell netlist that signoff provides
+proc runs::deck {title vdd vddh body} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            error "runs: $name is not set; run this bench through signoff"
+        }
+    }
+    set lines [list "* $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".param vdd = $vdd" \
+        ".param vddh = $vddh"]
+    return [join [concat $lines $body [list .end]] \n]
+}
+
+# Text of a project file, so that nothing outside the run folder is needed
+proc runs::include {path} {
+    set full [file join [pwd] $path]
+    if {![file readable $full]} {
+        error "runs: $path is missing; run make first"
+    }
+    set channel [open $full]
+    set text [read $channel]
+    close $channel
+    return [string map [list {$ROOT} [pwd]] $text]
+}
+
+proc runs::include_kit_cells {} {
+    return ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+}
+
+# Runs a deck in batch; any ngspice error voids the run
+proc runs::simulate {name text} {
+    set deck [file join $::env(SIGNOFF_DIR) $name.sp]
+    set log [file join $::env(SIGNOFF_DIR) $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "runs: ngspice failed on $name.sp, see $log"
+    }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [string match -nocase "*timestep too small*" $line] \
+                || [string match -nocase "*simulation interrupted*" $line]} {
+            error "runs: $name.sp: $line"
+        }
+    }
+}
+
+# Average supply currents over a window, printed for power_read
+proc runs::power_measures {from to} {
+    return [join [list \
+        "let vddh_current = 1" \
+        "let vdd_current = 1" \
+        "meas tran vddh_current avg i(vvddh) from=$from to=$to" \
+        "meas tran vdd_current avg i(vvdd) from=$from to=$to" \
+        {echo "supply_currents $&vddh_current $&vdd_current"}] \n]
+}
+
+# Power drawn from VDDH and VDD in mW; a source delivering current reads negative
+proc runs::power_read {log vdd vddh} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^supply_currents\s+(\S+)\s+(\S+)\s*$} $text -> vddh_current vdd_current]} {
+        error "runs: no supply currents in $log"
+    }
+    foreach value [list $vddh_current $vdd_current] {
+        if {![string is double -strict $value] || $value > 0} {
+            error "runs: supply current '$value' in $log is not a drawn current"
+        }
+    }
+    return [list [expr {-1e3 * $vddh_current * $vddh}] [expr {-1e3 * $vdd_current * $vdd}]]
+}
+
+# Conversion lines of a run of count conversions
+proc runs::conversion_loop {count} {
+    return "let conversions = $count\n[include benches/conversion_loop.ctl]"
+}

@@ -1,0 +1,58 @@
+# ============================================================================
+# conversions.test   tests of the conversion and supply readers
+# ============================================================================
+
+package require tcltest 2.5
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts lib conversions.tcl]
+source [file join $here .. scripts lib runs.tcl]
+
+proc case {name} {
+    file join $::here cases $name
+}
+
+test read-good {four conversions give their inputs and codes} -body {
+    set records [conversions::read [case ramp_good.log] 4 150e-9 200e-9]
+    list [dict get $records inputs] [dict get $records codes]
+} -result {{0.15 0.4 0.65 0.9} {86 352 618 884}}
+
+test read-count {a run with fewer conversions than expected fails} -body {
+    conversions::read [case ramp_short.log] 4 150e-9 200e-9
+} -returnCodes error -match glob -result {*found 3 conversions*expected 4*}
+
+test read-garbled {a code that is no number fails} -body {
+    conversions::read [case ramp_garbled.log] 4 150e-9 200e-9
+} -returnCodes error -match glob -result {*garbled*}
+
+test read-stale {a sampling instant left from the previous conversion fails} -body {
+    conversions::read [case ramp_stale.log] 4 150e-9 200e-9
+} -returnCodes error -match glob -result {*conversion 2 sampled at*}
+
+test read-missing {a conversion with failed measures fails} -body {
+    conversions::read [case ramp_missing.log] 4 150e-9 200e-9
+} -returnCodes error -match glob -result {*lost 2*}
+
+test read-absent {a missing log fails} -body {
+    conversions::read [case no_such.log] 4 150e-9 200e-9
+} -returnCodes error -match glob -result {*no simulation log*}
+
+test power-good {drawn currents become milliwatts from each supply} -body {
+    lassign [runs::power_read [case ramp_good.log] 1.2 3.3] vddh vdd
+    list [format %.4f $vddh] [format %.4f $vdd]
+} -result {2.0130 0.2640}
+
+test power-order {the supplies are not swapped} -body {
+    lassign [runs::power_read [case ramp_good.log] 1.0 1.0] vddh vdd
+    expr {$vddh > $vdd}
+} -result 1
+
+test power-failed {a current left at its preset fails} -body {
+    runs::power_read [case power_failed.log] 1.2 3.3
+} -returnCodes error -match glob -result {*not a drawn current*}
+
+test power-absent {a log without supply currents fails} -body {
+    runs::power_read [case power_absent.log] 1.2 3.3
+} -returnCodes error -match glob -result {*no supply currents*}
+
+cleanupTests
