@@ -39,7 +39,7 @@ include mk/logic.mk
 # Tests, a conversion, sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: all
 	tclsh tests/all.tcl
 
 conversion: all

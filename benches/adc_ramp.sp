@@ -1,12 +1,12 @@
 * adc_ramp.sp   whole converter on 32 conversions of a slow ramp
 *
-* Conversion n samples when sample falls at 150 ns + n x 200 ns. The ramp
+* Conversion n samples when sample falls at 2.05 us + n x 200 ns. The ramp
 * runs from 0.15 V at the first sampling instant to exactly 1.0 V at the
 * 32nd, and holds there.
 
-.param vddh = 3.3
+.param vddh=3.3
 
-vin_ramp vin_source 0 pwl(0 0.15 150n 0.15 6350n 1.0)
+vin_ramp vin_source 0 pwl(0 0.15 2050n 0.15 8250n 1.0)
 
 .include $ROOT/benches/converter.inc
 .include $ROOT/spice/channel.spice
@@ -19,7 +19,7 @@ vin_ramp vin_source 0 pwl(0 0.15 150n 0.15 6350n 1.0)
 set num_threads=1
 save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 6500n
+tran 1n 8400n
 
 let conversions = 32
 .include $ROOT/benches/conversion_loop.ctl

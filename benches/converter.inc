@@ -6,21 +6,28 @@
 * vdd, the d_cosim model "control", and includes the analog top, the channel
 * and the kit's standard cells.
 
-* Supplies and reference
-vvddh  vddh   0 {vddh}
-vvdd   vdd    0 {vdd}
-vbench vbench 0 {vdd}
+* Supplies rise from 0 in 200 ns, so the run starts from a simple operating
+* point and the bias starts as it does on power-up. The bench reference is
+* there from the start, because VCM (4 pF behind 250 kOhm) would take 9 us
+* to settle after it.
+* Reset is released before the clock edge at 2 us, where conversion 0
+* starts.
+vvddh  vddh   0 pwl(0 0 200n {vddh})
+vvdd   vdd    0 pwl(0 0 200n {vdd})
+vbench vbench 0 pwl(0 0 200n {vdd})
 vref_source vref_source 0 1.0
 rref   vref_source vref 10
 
-* Clock into a bench buffer, reset released before the edge at 100 ns
+* Clock into a bench buffer
 .param period = 12.5n
-vclk   clk_source 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
+* The clock starts at 1.9 us, once the supplies and bias are up, to keep
+* the power-up short
+vclk   clk_source 0 pulse(0 {vdd} {152 * period} 100p 100p {period / 2 - 100p} {period})
 xclk   clk_pin clk_source vbench 0 sg13g2_buf_4
-vreset reset_pin 0 pwl(0 0 95n 0 95.1n {vdd})
+vreset reset_pin 0 pwl(0 0 1995n 0 1995.1n {vdd})
 
 * Trim pins at the mid code 16
-vtrim_high trim_high 0 {vdd}
+vtrim_high trim_high 0 pwl(0 0 200n {vdd})
 
 * Input through 1 kOhm
 rin vin_source vin 1k

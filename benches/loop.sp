@@ -4,9 +4,9 @@
 * and array load the output in track (hold = 0) and in hold (hold = 1),
 * with the comparator in reset as it is while sample is high.
 
-.param vin  = 0.575
-.param hold = 0
-.param vddh = 3.3
+.param vin=0.575
+.param hold=0
+.param vddh=3.3
 .param switch_gate = {hold > 0.5 ? 0 : vddh}
 
 * Supplies, reference, input
@@ -41,6 +41,9 @@ cw_out out 0 20f
 
 * In hold the top plate floats, so the operating point starts from the input
 .nodeset v(top)={vin}
+* The operating point of the driver failed at some corners and inputs from
+* a zero start. A guess for the trim divider nodes (0.545 and 0.455 V) is enough.
+.nodeset v(xdrv.hi)=0.545 v(xdrv.lo)=0.455
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

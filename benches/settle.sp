@@ -3,42 +3,49 @@
 * The input steps as the track phase starts, while the array still holds the
 * previous level. The first sample is taken track_ns later; a second, long
 * track at the same input gives the settled sample, so the pedestal cancels.
+* The top plate must stay quiet at the end of the long track, because the
+* comparator is held in reset while sample is high. The supplies rise from 0
+* in 200 ns, so the run starts from a simple operating point, and the first
+* track lasts until the bias and driver have settled at 2 us. The bench
+* reference is there from the start.
 
-.param step_low = 0.15
-.param step_up  = 1
-.param track_ns = 45
-.param vddh     = 3.3
+.param step_low=0.15
+.param step_up=1
+.param track_ns=45
+.param vddh=3.3
 
 * ----------------------------------------------------------------------------
 * Timing, on 80 MHz clock edges
 * ----------------------------------------------------------------------------
 .param period   = 12.5n
-.param first_hold  = {40 * period}
-.param first_read  = {48 * period}
-.param step_time   = {first_read - track_ns * 1n}
-.param second_track = {50 * period}
-.param second_read = {80 * period}
+.param first_hold  = {160 * period}
+.param first_read  = {168 * period}
+.param step_time={track_ns * -1n + first_read}
+.param second_track = {170 * period}
+.param second_read = {200 * period}
 .param read_delay  = 4n
-.param v_start  = {step_up > 0.5 ? step_low : step_low + 0.5}
-.param v_final  = {step_up > 0.5 ? step_low + 0.5 : step_low}
+.param v_start={step_low + 0.5 * (1 - step_up)}
+.param v_final={step_up * 0.5 + step_low}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock and input
 * ----------------------------------------------------------------------------
-vvddh  vddh  0 {vddh}
-vvdd   vdd   0 {vdd}
-vbench vbench 0 {vdd}
+vvddh  vddh  0 pwl(0 0 200n {vddh})
+vvdd   vdd   0 pwl(0 0 200n {vdd})
+vbench vbench 0 pwl(0 0 200n {vdd})
 vref_source vref_source 0 1.0
 rref   vref_source vref 10
 
-vclk   clk_source 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
+* The clock starts at 1.9 us, once the supplies and bias are up, to keep
+* the power-up short
+vclk   clk_source 0 pulse(0 {vdd} {152 * period} 100p 100p {period / 2 - 100p} {period})
 xclk   clk_pin clk_source vbench 0 sg13g2_buf_4
 
 vin_source vin_source 0 pwl(0 {v_start} {step_time} {v_start} {step_time + 1n} {v_final})
 rin    vin_source vin 1k
 
 * Sample phase as the control logic drives it, 100 ps edges
-vsample sample_source 0 pwl(0 {vdd}
+vsample sample_source 0 pwl(0 0 200n {vdd}
 + {first_hold} {vdd} {first_hold + 100p} 0
 + {step_time} 0 {step_time + 100p} {vdd}
 + {first_read} {vdd} {first_read + 100p} 0
@@ -47,8 +54,8 @@ vsample sample_source 0 pwl(0 {vdd}
 xsample sample_d sample_source vbench 0 sg13g2_buf_2
 
 * Array at the sampling code 512, trim at its mid code 16
-vcode_high code_high 0 {vdd}
-vtrim_mid  trim_mid  0 {vdd}
+vcode_high code_high 0 pwl(0 0 200n {vdd})
+vtrim_mid  trim_mid  0 pwl(0 0 200n {vdd})
 
 * ----------------------------------------------------------------------------
 * Macro analog top, logic side held
@@ -69,13 +76,16 @@ vread_second read_second 0 {second_read + read_delay}
 .control
 set num_threads=1
 save v(xdut.xchannel.top) v(read_first) v(read_second)
-tran 20p 1010n
+tran 1n 2510n
 let at_first = v(read_first)[0]
 let at_second = v(read_second)[0]
 meas tran first  find v(xdut.xchannel.top) at=$&at_first
 meas tran second find v(xdut.xchannel.top) at=$&at_second
+meas tran ripple pp v(xdut.xchannel.top) from=2450n to=2500n
 let error = 1000 * (first - second)
+let track_ripple_mv = 1000 * ripple
 echo "sampled_v = $&second"
 echo "error_mv = $&error"
+echo "track_ripple_mv = $&track_ripple_mv"
 .endc
 .end

@@ -4,8 +4,8 @@
 * bench mirrors the reference current, with its drain held 1 V below VDDH
 * as MP1's is, and the current is read 10 us after the ramp ends.
 
-.param ramp_us = 1
-.param vddh    = 3.3
+.param ramp_us=1
+.param vddh=3.3
 .param ramp    = {ramp_us * 1u}
 
 * Supplies, reference, input

@@ -2,8 +2,9 @@
 * trim_fixture.inc   channel held at mid-scale for one decision
 * ============================================================================
 *
-* The switch tracks until the clock edge at 25 ns, the comparator decides
-* while the clock is low from 31.25 ns, and the decision is read at 37 ns.
+* The operating point is taken in track. The sample phase falls at 0.5 ns,
+* the clock falls at 6.25 ns so that the comparator decides, and the
+* decision is read at 12 ns, before the next rising edge.
 
 vvddh  vddh   0 {vddh}
 vvdd   vdd    0 {vdd}
@@ -12,9 +13,9 @@ vref_source vref_source 0 1.0
 rref   vref_source vref 10
 
 .param period = 12.5n
-vclk   clk_source 0 pulse(0 {vdd} 0 100p 100p {period / 2 - 100p} {period})
+vclk   clk_source 0 pwl(0 {vdd} {period / 2} {vdd} {period / 2 + 100p} 0)
 xclk   clk_pin clk_source vbench 0 sg13g2_buf_4
-vsample sample_source 0 pwl(0 {vdd} {2 * period} {vdd} {2 * period + 100p} 0)
+vsample sample_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 xsample sample_d sample_source vbench 0 sg13g2_buf_2
 
 vin_source vin_source 0 dc 0.55
@@ -31,3 +32,7 @@ xdut vddh vdd 0 vref vin clk_pin
 + trim4 trim3 trim2 trim1 trim0
 + sample_d code_high 0 0 0 0 0 0 0 0 0
 + dec_d clk_d rivet_analog
+
+* The operating point of the driver failed at some corners and inputs from
+* a zero start. A guess for the trim divider nodes (0.545 and 0.455 V) is enough.
+.nodeset v(xdut.xchannel.xdrv.hi)=0.545 v(xdut.xchannel.xdrv.lo)=0.455

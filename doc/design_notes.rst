@@ -5,10 +5,101 @@ rivet-sampler design notes
 Each note records a design failure met while building the macro, with its
 cause and its fix. The run that showed it is named in each note.
 
-1 CDAC
+1 Bias
 ======
 
-1.1 Bottom-plate settling of the MSB
+1.1 Reference current far too high
+----------------------------------
+
+The first sizing took the beta multiplier's W/L from strong-inversion
+formulas and gave 440 uA. MN1 now runs in weak inversion (W/L 40), which
+brings the reference to 16 uA at typical.
+
+1.2 Reference current spread
+----------------------------
+
+rsil spreads by about 2.1 times across the corners, and the reference
+reached 29 uA at fast_cold. K = 2.4 with R = 2.9 kOhm keeps it between
+11.8 and 24.6 uA.
+
+1.3 Start-up that did not release
+---------------------------------
+
+With a narrow MS2 the start-up node stayed between 0.7 and 1.5 V after the
+bias had started, so MS3 kept injecting. MS2 was widened to 8u/0.45u.
+
+2 Driver
+========
+
+2.1 Unity-gain frequency at slow_hot
+------------------------------------
+
+With Cc = 2 pF and an L = 0.6 um input pair the unity-gain frequency was
+25 MHz at slow_hot, against the 40 MHz that the settling budget needs. The
+pair was widened to 200u/0.45u and Cc set to 1.74 pF, which gives 42 to
+44 MHz there.
+
+2.2 Phase margin below the formula
+----------------------------------
+
+Rz = (CL + Cc)/(gm6 Cc) gives about 0.53 kOhm, but the first-stage node
+carries about 0.9 pF, most of it M6's gate, which pulls the second pole
+down. The loop then showed 41 degrees. Rz was raised to 1.17 kOhm at
+typical (MZ 7u/0.45u) and the pair and load devices were shortened. Its
+replica bias keeps Rz gm6 between 8.3 and 8.8 over the corners.
+
+2.3 Phase margin at fast_cold
+-----------------------------
+
+With Cc = 1.5 pF the track phase margin at fast_cold was 49.5 degrees,
+because the bias current there is about 1.5 times typical. Cc was raised
+to 1.74 pF. A larger Rz would have helped the margin further, but it
+made a slow pole-zero doublet, and slow_hot settling grew to 0.92 mV, so
+MZ = 7 um is the compromise.
+
+2.4 Trim step
+-------------
+
+The first divider gave a step of 1.37 mV. The middle divider resistor was
+raised so that dV is 90 mV. Steps then alternated between 1.70 and 1.51 mV,
+because bit 0 used a 1.875 um finger and the other bits 3.75 um. Every trim
+pair and the input pair are now built from identical 2 um fingers.
+
+2.5 Sink headroom
+-----------------
+
+The current sinks had only 50 mV of saturation margin at the slow corners.
+A narrower M12 (0.7 um) puts the fold nodes near 0.35 V.
+
+2.6 Noise above its budget
+--------------------------
+
+The driver's noise sampled on the array is 149 uV rms at slow_hot against a
+budget of 90 uV (a .noise estimate with the source resistor and the switch
+made noiseless, in the driver's first-cut bench). The folded cascode's sinks,
+loads and trim pairs add about 1.7 times the input pair's noise, which gives
+about 6.6 kT/Cc, where 90 uV allows 2.7 kT/Cc. A telescopic load would avoid
+the sink noise but has no headroom at VIN = 0.15 V. Reaching 90 uV would
+take about 2.7 times Cc and gm1, well over the power budget. With 149 uV the
+budget totals 415 uV at slow_hot, 56.6 dB against the 56 dB of the
+specification, so the margin shrinks from 1 dB to 0.6 dB. The model bench
+will judge it.
+
+2.7 Operating point from a zero start
+-------------------------------------
+
+Several benches that hold the driver stopped before their first time step
+with "Transient op failed, timestep too small" (settle at slow_hot and
+slow_cold with the input at its high level, loop in hold at 1.0 V). gmin and
+source stepping both failed although the circuit has a single solution. A
+guess for any one internal node of the driver let gmin stepping finish.
+Every deck that holds the driver now gives a node set for the trim divider
+(0.545 and 0.455 V), which does not depend on the corner or the input.
+
+3 CDAC
+======
+
+3.1 Bottom-plate settling of the MSB
 ------------------------------------
 
 With bit 9 driven by a 6u/12u inverter and a minimum-size input inverter,
@@ -20,7 +111,7 @@ the 1.05 pF that bit 9 sees, and the slow gate edge from the minimum input
 inverter. Doubling the plate inverters of bits 9 to 7 and sizing the input
 inverters at a tenth of them brought the residue to 7 uV at 4 ns.
 
-1.2 VCM network against comparator kickback
+3.2 VCM network against comparator kickback
 -------------------------------------------
 
 The comparator's kick of 12 to 15 fC on each input returns at reset, but it
@@ -34,10 +125,22 @@ units were lengthened from 5.2 kOhm to 51 kOhm, so VCM is 4 pF behind about
 4.1 pF behind 250 kOhm kept the error within 0.05 mV. The divider draws
 1 uA from VREF.
 
-2 Comparator
+3.3 VCM after power-up
+----------------------
+
+A sine run at typical whose bench reference rose with the supplies at 200 ns
+converted its first ten samples high (836 for 0.77 V, 1023 for 0.96 V),
+coming right over the next 8 us. With the divider at 250 kOhm behind 4 pF,
+VCM has a time constant of 1 us and needs about 9 us to come within 0.1 mV
+after VREF appears. The benches now apply the bench reference from the
+start, as a system does before it enables the macro. The macro therefore
+needs about 10 us from VREF to its first valid conversion, which the
+datasheet must state.
+
+4 Comparator
 ============
 
-2.1 State-dependent latch load
+4.1 State-dependent latch load
 ------------------------------
 
 A NAND output latch loaded the regeneration nodes differently in its two
@@ -45,7 +148,7 @@ states, which acted as a memory of the last decision, so alternating
 0.1 mV inputs were decided wrongly. An inverter on each regeneration node
 now feeds a NOR latch, so the load does not depend on the stored state.
 
-2.2 Noise too high
+4.2 Noise too high
 ------------------
 
 The first cut integrated for only about 0.1 ns and gave 0.62 mV rms. A
@@ -53,51 +156,51 @@ The first cut integrated for only about 0.1 ns and gave 0.62 mV rms. A
 current lengthened the integration and brought the estimate to 0.18 mV at
 27 C.
 
-2.3 Kick that did not return
+4.3 Kick that did not return
 ----------------------------
 
 With a floating tail, the tail node was left in a different state after
 each reset, and the offset drifted by 0.5 mV per decision. A reset PMOS on
 the tail returns the top plate to within 1 uV.
 
-2.4 Kick charge
+4.4 Kick charge
 ---------------
 
 The kick was 25 fC per decision. A 21 fF cap_cmim from each input to clk
 cancels most of it (12 to 15 fC left), at the cost of a slower decision at
 slow_cold (4.07 to 4.40 ns) from the extra load on the clock gate.
 
-2.5 Decision time at slow_cold
+4.5 Decision time at slow_cold
 ------------------------------
 
 A 16 um input pair took 5.02 ns at 0.1 mV at slow_cold, because the pair's
 current limits speed there. A 24 um pair takes 4.40 ns.
 
-3 Level shifter
+5 Level shifter
 ===============
 
-3.1 Current ratio at the weak crossing
+5.1 Current ratio at the weak crossing
 --------------------------------------
 
 With a 4 um pull-down the pull-down to pull-up current ratio at ss, -40 C,
 VDD 1.08 V and VDDH 3.6 V was 2.35. A 9 um pull-down gives 3.26.
 
-3.2 Fall time at slow_hot
+5.2 Fall time at slow_hot
 -------------------------
 
 An L = 1 um cross-coupled PMOS was too weak, and the fall at slow_hot took
 1.77 ns. L = 0.7 um and balanced output inverters give 1.46 ns.
 
-4 Sampling switch
+6 Sampling switch
 =================
 
-4.1 On-resistance at slow_hot
+6.1 On-resistance at slow_hot
 -----------------------------
 
 A 22 um NMOS switch had 158 Ohm at slow_hot, so Ron Ct was 0.65 ns. A 30 um
 switch has 116 Ohm there.
 
-4.2 Pedestal
+6.2 Pedestal
 ------------
 
 Without a dummy the pedestal was -28.7 mV. A half-size dummy on onb reached

@@ -82,16 +82,19 @@ The first review produced the findings in the table below.
      - moderate
      - The shifter is sized for a current ratio of at least 3 at that
        crossing.
-     - The level-shifter block bench at that crossing, run once outside CI
-       (see the design notes).
+     - A block bench of the level shifter at that crossing, run once outside
+       CI while the cell was designed (not kept in the project): current
+       ratio 3.26, delays 0.61 ns rising and 1.05 ns falling into 50 fF.
+       The settle and adc_ramp runs at that crossing have not been run yet
+       and stand in the pending list.
    * - R8
      - An input above the range reaches the comparator's lv gates through
        the driver and the switch.
      - moderate
      - No clamp on the sampling node, because it would add nonlinear
        capacitance and leakage. The absolute maximum VIN is 1.32 V.
-     - The datasheet's absolute maximum table (not written yet) and one
-       settle run to 1.32 V (not run yet).
+     - The datasheet's absolute maximum table and one settle run to 1.32 V,
+       neither done yet; both stand in the pending list.
    * - R9
      - The SAR control runs in Verilator and draws no supply current, so
        the power row misses it.
@@ -99,3 +102,48 @@ The first review produced the findings in the table below.
      - adc_sine adds a transistor-level run of the synthesized control over
        two conversions and prints each share.
      - adc_sine row power, with the logic's share printed.
+
+3 Second review
+===============
+
+A second reading of the plan raised the two cases below. Each was checked
+with the shortest run that could show it, and the table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The model's sine would see only quantization and noise, while the
+       switch pedestal, the top-plate capacitance and the driver gain all
+       bend the transfer curve with VIN. A bow of 0.65 LSB would leave the
+       transistor sine (54 dB row) and the ramp (2 LSB row) passing while
+       the real converter misses 56 dB.
+     - serious
+     - Not built yet. The model must take the static sampled error against
+       VIN (driver, pedestal, top-plate capacitance) from block benches at
+       each corner and apply it in its sine and DC runs. The rule stands in
+       the pending list under the model.
+     - The model bench rows sndr and model_agreement, once the model
+       exists.
+   * - S2
+     - An ungated comparator also evaluates during track, and its kick
+       disturbs the sample in a way that depends on the input, while the
+       settle bench, which subtracts two equally disturbed samples, still
+       passes.
+     - serious
+     - The comparator clock is NOR(CLK, sample) from kit cells, so the
+       comparator stays in reset while sample is high. The settle and trim
+       benches clock it the same way. A settle run at typical with the
+       comparator clocked from CLK alone (a patched copy, run once) showed
+       11.9 mV peak to peak on the top plate during track, against 0.5 mV
+       with the gated clock, and settled samples 0.56 mV (at 0.5 V) and
+       1.5 mV (at 1.0 V) above the gated design's. The settling error
+       itself passed in both, as the case says.
+     - The project's own row track_quiet (settle bench, top plate peak to
+       peak over the last 50 ns of a long track, at most 1 mV).

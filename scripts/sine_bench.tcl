@@ -18,8 +18,8 @@ set cycles       13
 set rate         5e6
 set frequency    [expr {$cycles * $rate / $samples}]
 set amplitude    [expr {0.5 * pow(10.0, -2.0 / 20.0)}]
-set first_sample 150e-9
-set window_start 100e-9
+set first_sample 2.05e-6
+set window_start 2e-6
 set window_end   [expr {$window_start + $samples / $rate}]
 set stop         [expr {$window_end + 100e-9}]
 set vdd          $env(SIGNOFF_VDD)
@@ -38,20 +38,16 @@ set deck [runs::deck "adc_sine.sp   converter on a -2 dBFS sine" $vdd $vddh [lis
     ".model control d_cosim simulation=\"[file join $root build logic sar_ctrl_cosim.so]\" delay=250p" \
     ".control" \
     "set num_threads=1" \
-    "save v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvddh) i(vvdd)" \
+    "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvddh) i(vvdd)" \
     "tran 1n $stop" \
     [runs::power_measures $window_start $window_end] \
     [runs::conversion_loop $samples] \
     ".endc" \
 ] ]
-runs::simulate adc_sine $deck
-
-set records [conversions::read [file join $env(SIGNOFF_DIR) adc_sine.log] $samples $first_sample [expr {1.0 / $rate}]]
-set sndr [spectrum::sndr_db [dict get $records codes] $cycles]
-lassign [runs::power_read [file join $env(SIGNOFF_DIR) adc_sine.log] $vdd $vddh] power_vddh power_vdd
+set converter_run [runs::start adc_sine $deck]
 
 # ----------------------------------------------------------------------------
-# Synthesized control on kit cells, two conversions
+# Synthesized control on kit cells, two conversions, run alongside
 # ----------------------------------------------------------------------------
 
 set logic_end [expr {100e-9 + 32 * 12.5e-9}]
@@ -61,12 +57,18 @@ set deck [runs::deck "sar_power.sp   synthesized control on kit cells" $vdd $vdd
     [runs::include_kit_cells] \
     ".control" \
     "set num_threads=1" \
-    "save i(vvdd)" \
-    "tran 20p [expr {$logic_end + 10e-9}]" \
+    "save i(vvddh) i(vvdd)" \
+    "tran 0.1n [expr {$logic_end + 10e-9}]" \
     [runs::power_measures 100e-9 $logic_end] \
     ".endc" \
 ] ]
-runs::simulate sar_power $deck
+set logic_run [runs::start sar_power $deck]
+runs::finish $converter_run
+runs::finish $logic_run
+
+set records [conversions::read [file join $env(SIGNOFF_DIR) adc_sine.log] $samples $first_sample [expr {1.0 / $rate}]]
+set sndr [spectrum::sndr_db [dict get $records codes] $cycles]
+lassign [runs::power_read [file join $env(SIGNOFF_DIR) adc_sine.log] $vdd $vddh] power_vddh power_vdd
 lassign [runs::power_read [file join $env(SIGNOFF_DIR) sar_power.log] $vdd $vddh] - power_logic
 
 # ----------------------------------------------------------------------------

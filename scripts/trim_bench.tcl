@@ -17,7 +17,7 @@ set vcm          0.55
 set nominal_step 1.6e-3
 set code_bits    5
 set mid_code     16
-set decision_at  37e-9
+set decision_at  12e-9
 set vdd          $env(SIGNOFF_VDD)
 set vddh         $env(SIGNOFF_VDDH)
 
@@ -47,7 +47,7 @@ proc set_code {code} {
 
 proc decision {input} {
     ngspice::command $::spice "alter vin_source dc=$input"
-    ngspice::command $::spice "tran 20p 37.5n"
+    ngspice::command $::spice "tran 0.1n 12.5n"
     ngspice::command $::spice "let level = -1"
     ngspice::command $::spice "meas tran level find v(dec_d) at=$::decision_at"
     set level [ngspice::value $::spice level]
@@ -86,18 +86,19 @@ proc offset_mv {code guess_mv window_mv steps} {
 
 set_temperature 27
 set search_input [expr {$vcm + $nominal_step / 2.0}]
+set step_mv [expr {$nominal_step * 1e3}]
 set code [trim::search [list decision_at_code $search_input] $code_bits]
 
 set untrimmed [offset_mv $mid_code 0.0 30.0 10]
-set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * 1.6}] 1.5 6]
+set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * $step_mv}] 1.5 6]
 
 foreach celsius {-40 27 105} {
     set_temperature $celsius
     if {$celsius != 27} {
-        set trimmed($celsius) [offset_mv $code $trimmed(27) 4.0 7]
+        set trimmed($celsius) [offset_mv $code $trimmed(27) 2.5 6]
     }
-    set below [offset_mv [expr {$mid_code - 1}] [expr {$untrimmed + 1.6}] 4.0 7]
-    set above [offset_mv [expr {$mid_code + 1}] [expr {$untrimmed - 1.6}] 4.0 7]
+    set below [offset_mv [expr {$mid_code - 1}] [expr {$untrimmed + $step_mv}] 2.0 6]
+    set above [offset_mv [expr {$mid_code + 1}] [expr {$untrimmed - $step_mv}] 2.0 6]
     set step($celsius) [expr {($below - $above) / 2.0}]
 }
 ngspice::stop $spice

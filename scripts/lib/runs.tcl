@@ -35,25 +35,37 @@ proc runs::include_kit_cells {} {
     return ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 }
 
-# Runs a deck in batch; any ngspice error voids the run
-proc runs::simulate {name text} {
+# Starts a deck in batch and returns its run; several can run at once
+proc runs::start {name text} {
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set pipe [open [list |ngspice -b $deck 2>@1]]
+    return [list $name $pipe $log]
+}
+
+# Waits for a run; any ngspice error voids it
+proc runs::finish {run} {
+    lassign $run name pipe log
+    set output [read $pipe]
+    set channel [open $log w]
+    puts -nonewline $channel $output
+    close $channel
+    if {[catch {close $pipe}]} {
         error "runs: ngspice failed on $name.sp, see $log"
     }
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [string match -nocase "*timestep too small*" $line] \
                 || [string match -nocase "*simulation interrupted*" $line]} {
             error "runs: $name.sp: $line"
         }
     }
+}
+
+proc runs::simulate {name text} {
+    finish [start $name $text]
 }
 
 # Average supply currents over a window, printed for power_read

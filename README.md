@@ -38,3 +38,53 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
                                     +---------------------------+
 ```
 
+## 2 Results
+
+The table below gives each figure of the specification with the run that
+made it. Every figure comes from the schematic (xschem netlists with junction
+areas and estimated wire loads); nothing is drawn or extracted yet, and the
+real-number model does not exist yet.
+
+RESULTS_TABLE
+
+## 3 Set-up and use
+
+The macro needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+ngspice with XSPICE and OSDI, xschem, Verilator, Yosys, Tcl with tcllib, and
+`signoff`, the project's sign-off tool. Only a `signoff run` whose last line
+reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`.
+
+The two commands below do all the set-up themselves (netlists from xschem,
+the Verilator library for d_cosim, the synthesized control on kit cells).
+
+| Command | What it does |
+|---|---|
+| `make conversion` | builds everything and runs the whole converter on a slow ramp at the typical corner (`signoff sim signoff/rivet.toml adc_ramp --corner typical`) |
+| `make test` | builds everything and runs the tcltest suite |
+
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it
+installs the packages, runs `make test`, runs `signoff run
+signoff/rivet.toml` and prints `signoff/pending`.
+
+## 4 Sources
+
+The sources are laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: a device list (`*.cell`) per cell and the schematic that `gen_schematic.tcl` writes from it |
+| `spice/` | hand-written upper levels: `channel.spice`, `rivet_analog.spice` |
+| `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
+| `benches/` | ngspice decks and the fixtures that command benches include |
+| `scripts/` | command benches, post scripts and the Tcl measurement library |
+| `tests/` | tcltest suite, its cases and the planted faults |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review findings and design notes |
+
+## 5 Bench CPU time
+
+The table below gives the CPU time of each bench at one corner, as run here
+with `signoff sim` on this machine.
+
+CPU_TABLE
