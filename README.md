@@ -84,7 +84,16 @@ The sources are laid out as follows.
 
 ## 5 Bench CPU time
 
-The table below gives the CPU time of each bench at one corner, as run here
-with `signoff sim` on this machine.
+The table below gives the CPU time of one run of each bench, measured with
+`signoff sim` on this machine while other runs shared its cores, so the
+figures are upper estimates.
 
 CPU_TABLE
+
+## 6 Open items
+
+What is not met or not built yet stands in `signoff/pending`, one row each
+with its reason, and CI prints that list after the sign-off. The design
+notes (`doc/design_notes.rst`) keep each design failure met so far with its
+cause and fix, and `doc/design_review.rst` keeps the findings of the design
+reviews with the run that covers each.
