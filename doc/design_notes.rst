@@ -93,8 +93,15 @@ with "Transient op failed, timestep too small" (settle at slow_hot and
 slow_cold with the input at its high level, loop in hold at 1.0 V). gmin and
 source stepping both failed although the circuit has a single solution. A
 guess for any one internal node of the driver let gmin stepping finish.
-Every deck that holds the driver now gives a node set for the trim divider
-(0.545 and 0.455 V), which does not depend on the corner or the input.
+The loop and trim decks now give a node set for the trim divider (0.545 and
+0.455 V), which does not depend on the corner or the input, and the
+transient benches start from supplies at 0 V that rise in 200 ns, so their
+operating point is a simple one and the bias starts as on power-up. The
+sign-off run still notes that some operating points (the loop in hold,
+where the top plate floats by design, and the settle and adc_ramp runs at
+the cold corners, at 0 V supply) converged only through ngspice's transient
+fallback. None of those runs failed, and the transient benches read nothing
+before 2 us.
 
 3 CDAC
 ======

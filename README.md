@@ -40,12 +40,38 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
 
 ## 2 Results
 
-The table below gives each figure of the specification with the run that
-made it. Every figure comes from the schematic (xschem netlists with junction
-areas and estimated wire loads); nothing is drawn or extracted yet, and the
-real-number model does not exist yet.
+The table below gives each row of the specification with its worst value
+over the corners and points that the row names. The figures come from one
+`.ci/run` on a clean clone of this repository on 2026-12-25 (`signoff run
+signoff/rivet.toml`, verdict SIGNOFF OPEN) and are all simulated on the
+schematic, that is xschem netlists with junction areas and estimated wire
+loads. None comes from the model, which does not exist yet, or from an
+extracted layout, since nothing is drawn yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| settling | within +-0.5 mV | 0.288 mV | slow_hot, 0.65 to 0.15 V |
+| settling_10msps (stretch) | within +-0.5 mV | 11.8 mV, missed | slow_hot, 0.15 to 0.65 V |
+| phase_margin | at least 55 deg | 59.0 deg | fast_cold, track, 0.575 V |
+| dc_gain | at least 66 dB | 88.4 dB | slow_hot, track, 0.15 V |
+| startup | at least 5 uA | 11.8 uA | slow_hot, 1 us ramp |
+| offset_trimmed | within +-1.2 mV | -0.89 mV | typical, 30 samples |
+| offset_untrimmed (reported) | none | -13.2 to +10.3 mV | typical, 30 samples |
+| offset_drift | at most 3.5 mV | 1.56 mV | typical, 30 samples |
+| conversion_sine | at least 54 dB | 58.1 dB | typical |
+| conversion_ramp | at most 2 LSB | 1.14 LSB | typical |
+| power | at most 3.5 mW | 2.18 mW | typical |
+| track_quiet (own row) | at most 1 mV | 0.61 mV | fast_cold, 0.5 to 1.0 V |
+| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model is not built |
+| logic_bench, logic_reset, flow rows | see the limits | not measured | not built |
+
+The power splits into 2.08 mW from VDDH (driver, bias, level shifters),
+0.04 mW from VDD for the analog side (comparator, array drivers, interface
+cells) and 0.06 mW for the synthesized control on kit cells over two
+conversions. The ramp puts the transfer at 6.2 to 7.4% gain error and an
+offset of -84 to -90 LSB (input referred, at VIN = 0) over the corners, from the top-plate attenuation
+and VCM = 0.55 VREF. The driver's trim step, measured per sample through the
+channel, lies between 1.07 and 1.94 mV at 27 C.
 
 ## 3 Set-up and use
 
@@ -84,11 +110,20 @@ The sources are laid out as follows.
 
 ## 5 Bench CPU time
 
-The table below gives the CPU time of one run of each bench, measured with
-`signoff sim` on this machine while other runs shared its cores, so the
-figures are upper estimates.
+The table below gives the time of one run of each bench in that CI run,
+each run on one thread with all 8 cores busy.
 
-CPU_TABLE
+| Bench | Runs | Time of one run |
+|---|---|---|
+| loop | 24 | 4 to 9 s |
+| startup | 8 | 9 to 10 s |
+| settle | 32 | 53 to 64 s |
+| trim | 30 | 250 to 292 s |
+| adc_ramp | 4 | 12.5 to 13.7 min |
+| adc_sine | 1 | 24 min (the converter; the control on kit cells runs alongside in about 6 min) |
+
+The whole sign-off took 40 minutes on 8 cores, of which the trim samples and
+the adc_sine run make most.
 
 ## 6 Open items
 
