@@ -67,12 +67,16 @@ proc set_temperature {celsius} {
     ngspice::command $::spice "option temp=$celsius"
 }
 
-# Offset in mV at one code, bisected within a window around a guess
+# Offset in mV at one code, bisected within a window around a guess, or
+# over +-40 mV when the trip point lies outside that window
 proc offset_mv {code guess_mv window_mv steps} {
     set_code $code
     set low [expr {$::vcm + ($guess_mv - $window_mv) * 1e-3}]
     set high [expr {$::vcm + ($guess_mv + $window_mv) * 1e-3}]
     if {[catch {trim::threshold decision $low $high $steps} trip]} {
+        if {![string match "*outside the bracket*" $trip]} {
+            error $trip
+        }
         set low [expr {$::vcm - 0.04}]
         set high [expr {$::vcm + 0.04}]
         set trip [trim::threshold decision $low $high 11]
