@@ -5,7 +5,6 @@
 set root [pwd]
 source [file join $root scripts lib trim.tcl]
 source [file join $root scripts lib runs.tcl]
-source [file join $root scripts lib ngspice.tcl]
 
 # ----------------------------------------------------------------------------
 # Tester settings

@@ -55,4 +55,16 @@ test power-absent {a log without supply currents fails} -body {
     runs::power_read [case power_absent.log] 1.2 3.3
 } -returnCodes error -match glob -result {*no supply currents*}
 
+test failure-timestep {a stopped transient voids the run} -body {
+    ngspice::failure "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 7.6e-06\nNo. of Data Rows : 3"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 7.6e-06}
+
+test failure-error {an error line voids the run} -body {
+    ngspice::failure "v(b) = 0.5\nError: no such vector as v(vin_source).\n"
+} -result {Error: no such vector as v(vin_source).}
+
+test failure-clean {ordinary output voids nothing} -body {
+    ngspice::failure "Doing analysis at TEMP = 27.000000\nconversion 0 2.05e-06 0.15 77 0"
+} -result {}
+
 cleanupTests

@@ -38,13 +38,22 @@ proc ngspice::command {session text} {
         append output $line \n
     }
     flush $logfile
+    set line [failure $output]
+    if {$line ne ""} {
+        error "ngspice: '$line' during '$text'"
+    }
+    return $output
+}
+
+# First line of ngspice output that voids a run, or an empty string
+proc ngspice::failure {output} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [string match -nocase "*simulation interrupted*" $line] \
                 || [string match -nocase "*timestep too small*" $line]} {
-            error "ngspice: '$line' during '$text'"
+            return $line
         }
     }
-    return $output
+    return ""
 }
 
 # Value of one vector expression, as ngspice prints it

@@ -2,6 +2,8 @@
 # runs.tcl   decks of command benches and their supply figures
 # ============================================================================
 
+source [file join [file dirname [info script]] ngspice.tcl]
+
 namespace eval runs {}
 
 # Deck with the corner header and cell netlist that signoff provides
@@ -56,11 +58,9 @@ proc runs::finish {run} {
     if {[catch {close $pipe}]} {
         error "runs: ngspice failed on $name.sp, see $log"
     }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [string match -nocase "*timestep too small*" $line] \
-                || [string match -nocase "*simulation interrupted*" $line]} {
-            error "runs: $name.sp: $line"
-        }
+    set line [ngspice::failure $output]
+    if {$line ne ""} {
+        error "runs: $name.sp: $line"
     }
 }
 
