@@ -24,20 +24,20 @@ C {lab_pin.sym} 440 330 0 1 {name=l6 lab=n1}
 C {lab_pin.sym} 400 300 0 0 {name=l7 lab=pbias}
 C {lab_pin.sym} 440 300 0 1 {name=l8 lab=vddh}
 T {MP2 20u/2u: mirror of MP1 into MN1} 460 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MN2 l=1u w=96u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.12p ad=18.24p ps=119.6u pd=99.8u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=MN2 l=1u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=20.64p ad=18.24p ps=117.2u pd=100.6u}
 C {lab_pin.sym} 860 270 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} 860 330 0 1 {name=l10 lab=sr}
 C {lab_pin.sym} 820 300 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 860 300 0 1 {name=l12 lab=vss}
-T {MN2 96u/1u: 2.4 units of MN1, weak inversion} 880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MN1 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+T {MN2 96u/1u: 2.4 units of MN1, weak inversion, 8 um fingers} 880 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MN1 l=1u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.8p ad=8.8p ps=50.2u pd=50.2u}
 C {lab_pin.sym} 1280 270 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 1280 330 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1240 300 0 0 {name=l15 lab=n1}
 C {lab_pin.sym} 1280 300 0 1 {name=l16 lab=vss}
-T {MN1 40u/1u: unit diode of the beta multiplier} 1300 240 0 0 0.2 0.2 {}
+T {MN1 40u/1u: unit diode of the beta multiplier, 8 um fingers} 1300 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1680 300 0 0 {name=R1 w=1e-6 l=420e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 270 0 1 {name=l17 lab=sr}
 C {lab_pin.sym} 1680 330 0 1 {name=l18 lab=vss}

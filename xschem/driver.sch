@@ -117,17 +117,17 @@ C {lab_pin.sym} 20 1530 0 1 {name=l56 lab=out}
 C {lab_pin.sym} -20 1500 0 0 {name=l57 lab=pbias}
 C {lab_pin.sym} 20 1500 0 1 {name=l58 lab=vddh}
 T {M7 435u/2u: 350 uA, 17.5 x bias MP1 density} 40 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1500 0 0 {name=M6 l=0.45u w=1000u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=196p ad=190p ps=1060u pd=1019u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1500 0 0 {name=M6 l=0.45u w=1000.3u ng=70 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=194.3p ad=190.1p ps=1056u pd=1027u}
 C {lab_pin.sym} 440 1470 0 1 {name=l59 lab=out}
 C {lab_pin.sym} 440 1530 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 400 1500 0 0 {name=l61 lab=o1}
 C {lab_pin.sym} 440 1500 0 1 {name=l62 lab=vss}
-T {M6 1000u/0.45u: 0.35 uA/um, weak inversion, 24 dB at Vds 0.15 V and 105 C} 460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1500 0 0 {name=CC model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+T {M6 1000.3u/0.45u: 0.35 uA/um, weak inversion, 24 dB at Vds 0.15 V and 105 C; 14.29 um fingers as M11} 460 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1500 0 0 {name=CC[1:0] model=cap_cmim w=24.04e-6 l=24.04e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1470 0 1 {name=l63 lab=out}
 C {lab_pin.sym} 840 1530 0 1 {name=l64 lab=cz}
-T {CC 34e-6 x 34e-6: Cc 1.74 pF: slew 100 uA/Cc = 57 V/us, unity gain 61 MHz at typical} 880 1440 0 0 0.2 0.2 {}
+T {CC[1:0] 24.04e-6 x 24.04e-6: Cc 1.74 pF in two units: slew 100 uA/Cc = 57 V/us, unity gain 61 MHz at typical} 880 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1500 0 0 {name=MZ l=0.45u w=7u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.38p ad=1.33p ps=15.36u pd=7.76u}
 C {lab_pin.sym} 1280 1470 0 1 {name=l65 lab=cz}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 440 1830 0 1 {name=l74 lab=ra}
 C {lab_pin.sym} 400 1800 0 0 {name=l75 lab=vz}
 C {lab_pin.sym} 440 1800 0 1 {name=l76 lab=vss}
 T {M10 2u/1u: sets the Rz overdrive, same source level as MZ} 460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1800 0 0 {name=M11 l=0.45u w=28.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.724p ad=5.434p ps=58.56u pd=29.36u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1800 0 0 {name=M11 l=0.45u w=28.58u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.717p ad=5.43p ps=58.52u pd=29.34u}
 C {lab_pin.sym} 860 1770 0 1 {name=l77 lab=ra}
 C {lab_pin.sym} 860 1830 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 820 1800 0 0 {name=l79 lab=ra}
 C {lab_pin.sym} 860 1800 0 1 {name=l80 lab=vss}
-T {M11 28.6u/0.45u: M6/35 at M7/35, so ra follows the o1 level} 880 1740 0 0 0.2 0.2 {}
+T {M11 28.58u/0.45u: M6/35 at M7/35, so ra follows the o1 level; M6's finger} 880 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=M5T l=2u w=39.7u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.52p ad=7.543p ps=61.67u pd=41.22u}
 C {lab_pin.sym} 20 2070 0 1 {name=l81 lab=vddh}
@@ -477,10 +477,10 @@ C {sg13g2_pr/cap_cmim.sym} 1680 4500 0 0 {name=CDL model=cap_cmim w=26e-6 l=26e-
 C {lab_pin.sym} 1680 4470 0 1 {name=l261 lab=lo}
 C {lab_pin.sym} 1680 4530 0 1 {name=l262 lab=vss}
 T {CDL 26e-6 x 26e-6: divider noise filter} 1720 4440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CPB model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CPB[1:0] model=cap_cmim w=25.46e-6 l=25.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4770 0 1 {name=l263 lab=vddh}
 C {lab_pin.sym} 0 4830 0 1 {name=l264 lab=pbias}
-T {CPB 36e-6 x 36e-6: pbias decoupling} 40 4740 0 0 0.2 0.2 {}
+T {CPB[1:0] 25.46e-6 x 25.46e-6: pbias decoupling in two units} 40 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 4800 0 0 {name=CNB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 4770 0 1 {name=l265 lab=nbias}
 C {lab_pin.sym} 420 4830 0 1 {name=l266 lab=vss}
@@ -499,10 +499,10 @@ C {capa.sym} 840 5700 0 0 {name=Cw_fold_b value=5f m=1}
 C {lab_pin.sym} 840 5670 0 1 {name=l271 lab=fold_b}
 C {lab_pin.sym} 840 5730 0 1 {name=l272 lab=vss}
 T {Cw_fold_b 5f: wire load estimate} 880 5640 0 0 0.2 0.2 {}
-C {capa.sym} 1260 5700 0 0 {name=Cw_o1 value=8f m=1}
+C {capa.sym} 1260 5700 0 0 {name=Cw_o1 value=40f m=1}
 C {lab_pin.sym} 1260 5670 0 1 {name=l273 lab=o1}
 C {lab_pin.sym} 1260 5730 0 1 {name=l274 lab=vss}
-T {Cw_o1 8f: wire load estimate} 1300 5640 0 0 0.2 0.2 {}
+T {Cw_o1 40f: wire load estimate} 1300 5640 0 0 0.2 0.2 {}
 C {capa.sym} 1680 5700 0 0 {name=Cw_cz value=3f m=1}
 C {lab_pin.sym} 1680 5670 0 1 {name=l275 lab=cz}
 C {lab_pin.sym} 1680 5730 0 1 {name=l276 lab=vss}
