@@ -11,7 +11,6 @@ vin_ramp vin_source 0 pwl(0 0.15 2050n 0.15 8250n 1.0)
 .include $ROOT/benches/converter.inc
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/rivet_analog.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * Clock to output of the synthesized control is about 250 ps
 .model control d_cosim simulation="$ROOT/build/logic/sar_ctrl_cosim.so" delay=250p
 

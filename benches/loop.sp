@@ -45,7 +45,6 @@ cw_out out 0 20f
 * a zero start. A guess for the trim divider nodes (0.545 and 0.455 V) is enough.
 .nodeset v(xdrv.hi)=0.545 v(xdrv.lo)=0.455
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .control
 set num_threads=1

@@ -67,7 +67,6 @@ xdut vddh vdd 0 vref vin clk_pin
 
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/rivet_analog.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Read times, carried to the control block
 vread_first  read_first  0 {first_read + read_delay}
