@@ -11,7 +11,10 @@ source [file join $root scripts lib runs.tcl]
 # ----------------------------------------------------------------------------
 # The search input sits half a nominal step above VCM, so the search stops on
 # the code nearest zero. Raising the code lowers the channel's trip point.
+# With the argument "step" the bench measures the trim step at -40, 27 and
+# 105 C instead, which no row judges.
 
+set mode         [expr {[llength $argv] ? [lindex $argv 0] : "search"}]
 set vcm          0.55
 set nominal_step 1.6e-3
 set code_bits    5
@@ -20,15 +23,37 @@ set decision_at  12e-9
 set vdd          $env(SIGNOFF_VDD)
 set vddh         $env(SIGNOFF_VDDH)
 
-set deck [runs::deck "trim.sp   channel at mid-scale for the trim search" $vdd $vddh [list \
+if {$mode ni {search step}} {
+    error "trim: unknown mode '$mode', expected search or step"
+}
+
+# ----------------------------------------------------------------------------
+# Deck, started from a node set
+# ----------------------------------------------------------------------------
+# An operating point from scratch takes about 900 Newton iterations here.
+# One is solved per sample and written out as a node set, so that each
+# decision's operating point takes about 15.
+
+set body [list \
     [runs::include benches/trim_fixture.inc] \
     [runs::include spice/channel.spice] \
     [runs::include spice/rivet_analog.spice] \
-    [runs::include_kit_cells]] ]
+    [runs::include_kit_cells]]
+set title "trim.sp   channel at mid-scale for the trim search"
+
+set seed_deck [file join $env(SIGNOFF_DIR) trim_seed.sp]
+set nodes_file [file join $env(SIGNOFF_DIR) trim_nodes.ic]
+runs::write $seed_deck [runs::deck $title $vdd $vddh $body]
+set spice [ngspice::start $seed_deck [file join $env(SIGNOFF_DIR) trim_seed.log]]
+ngspice::command $spice "set num_threads=1"
+ngspice::command $spice "op"
+ngspice::command $spice "wrnodev $nodes_file"
+ngspice::stop $spice
+
+set nodeset_file [file join $env(SIGNOFF_DIR) trim_nodes.nodeset]
+runs::write $nodeset_file [runs::nodeset [runs::contents $nodes_file]]
 set deck_file [file join $env(SIGNOFF_DIR) trim.sp]
-set channel [open $deck_file w]
-puts $channel $deck
-close $channel
+runs::write $deck_file [runs::deck $title $vdd $vddh [concat $body [list ".include $nodeset_file"]]]
 
 set spice [ngspice::start $deck_file [file join $env(SIGNOFF_DIR) trim.log]]
 ngspice::command $spice "set num_threads=1"
@@ -83,26 +108,47 @@ proc offset_mv {code guess_mv window_mv steps} {
     return [expr {1e3 * ($trip - $::vcm)}]
 }
 
+# Step between codes 15 and 17 around an untrimmed offset
+proc step_mv {untrimmed} {
+    set step [expr {$::nominal_step * 1e3}]
+    set below [offset_mv [expr {$::mid_code - 1}] [expr {$untrimmed + $step}] 1.0 5]
+    set above [offset_mv [expr {$::mid_code + 1}] [expr {$untrimmed - $step}] 1.0 5]
+    return [expr {($below - $above) / 2.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Trim step over temperature
+# ----------------------------------------------------------------------------
+
+if {$mode eq "step"} {
+    foreach celsius {-40 27 105} {
+        set_temperature $celsius
+        set untrimmed [offset_mv $mid_code 0.0 30.0 10]
+        puts [format "untrimmed_%s_mv = %.4f" [string map {- m} $celsius] $untrimmed]
+        puts [format "step_%s_mv = %.4f" [string map {- m} $celsius] [step_mv $untrimmed]]
+    }
+    ngspice::stop $spice
+    exit 0
+}
+
 # ----------------------------------------------------------------------------
 # Tester's steps
 # ----------------------------------------------------------------------------
+# The search result places the untrimmed offset near (code - 16) steps, so
+# its bisection starts in a 6 mV window there.
 
 set_temperature 27
 set search_input [expr {$vcm + $nominal_step / 2.0}]
-set step_mv [expr {$nominal_step * 1e3}]
+set step_nominal_mv [expr {$nominal_step * 1e3}]
 set code [trim::search [list decision_at_code $search_input] $code_bits]
 
-set untrimmed [offset_mv $mid_code 0.0 30.0 10]
-set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * $step_mv}] 1.5 6]
+set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 7]
+set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * $step_nominal_mv}] 1.5 6]
+set step [step_mv $untrimmed]
 
-foreach celsius {-40 27 105} {
+foreach celsius {-40 105} {
     set_temperature $celsius
-    if {$celsius != 27} {
-        set trimmed($celsius) [offset_mv $code $trimmed(27) 2.5 6]
-    }
-    set below [offset_mv [expr {$mid_code - 1}] [expr {$untrimmed + $step_mv}] 2.0 6]
-    set above [offset_mv [expr {$mid_code + 1}] [expr {$untrimmed - $step_mv}] 2.0 6]
-    set step($celsius) [expr {($below - $above) / 2.0}]
+    set trimmed($celsius) [offset_mv $code $trimmed(27) 2.5 6]
 }
 ngspice::stop $spice
 
@@ -116,6 +162,4 @@ puts [format "offset_mv = %.4f" $trimmed(27)]
 puts [format "offset_cold_mv = %.4f" $trimmed(-40)]
 puts [format "offset_hot_mv = %.4f" $trimmed(105)]
 puts [format "drift_mv = %.4f" [trim::span [list $trimmed(-40) $trimmed(27) $trimmed(105)]]]
-puts [format "step_cold_mv = %.4f" $step(-40)]
-puts [format "step_mv = %.4f" $step(27)]
-puts [format "step_hot_mv = %.4f" $step(105)]
+puts [format "step_mv = %.4f" $step]

@@ -67,4 +67,34 @@ test failure-clean {ordinary output voids nothing} -body {
     ngspice::failure "Doing analysis at TEMP = 27.000000\nconversion 0 2.05e-06 0.15 77 0"
 } -result {}
 
+test nodeset-good {node voltages become a node set and branch currents are left out} -body {
+    runs::nodeset "* Intermediate Transient Solution\n.ic v(vddh) = 3.3\n.ic v(xdut.xchannel.top) = 0.5472\n.ic v(vvddh#branch) = -0.0012\n"
+} -result ".nodeset v(vddh)=3.3\n.nodeset v(xdut.xchannel.top)=0.5472"
+
+test nodeset-garbled {a node voltage that is no number fails} -body {
+    runs::nodeset ".ic v(vddh) = 3.3\n.ic v(top) = nan\n"
+} -returnCodes error -match glob -result {*unreadable node voltage line*top*}
+
+test nodeset-empty {a file without node voltages fails} -body {
+    runs::nodeset "* Intermediate Transient Solution\n"
+} -returnCodes error -match glob -result {*no node voltages*}
+
+test spread-levels {the widest level sets the spread, in either order} -body {
+    list [conversions::spread {300 301 300 880 878 880 560 560 560} 3] \
+        [conversions::spread {560 560 560 880 878 880 300 301 300} 3] \
+        [conversions::spread {10 10 10 20 20 20} 3]
+} -result {2 2 0}
+
+test spread-sign {a code below its level's others counts like one above} -body {
+    list [conversions::spread {500 497 500} 3] [conversions::spread {500 503 500} 3]
+} -result {3 3}
+
+test spread-count {codes that do not fill their groups fail} -body {
+    conversions::spread {300 301 300 880} 3
+} -returnCodes error -match glob -result {*do not make groups of 3*}
+
+test spread-garbled {a code that is no integer fails} -body {
+    conversions::spread {300 30x 300} 3
+} -returnCodes error -match glob -result {*not an integer*}
+
 cleanupTests

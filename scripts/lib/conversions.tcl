@@ -50,3 +50,22 @@ proc conversions::read {log count first spacing} {
     }
     return [dict create inputs $inputs codes $codes]
 }
+
+# Largest spread of the codes within each run of size conversions of one
+# input level
+proc conversions::spread {codes size} {
+    if {$size < 2 || [llength $codes] == 0 || [llength $codes] % $size} {
+        error "[llength $codes] codes do not make groups of $size"
+    }
+    set spread 0
+    for {set first 0} {$first < [llength $codes]} {incr first $size} {
+        set group [lrange $codes $first [expr {$first + $size - 1}]]
+        foreach code $group {
+            if {![string is integer -strict $code]} {
+                error "code '$code' is not an integer"
+            }
+        }
+        set spread [expr {max($spread, [tcl::mathfunc::max {*}$group] - [tcl::mathfunc::min {*}$group])}]
+    }
+    return $spread
+}

@@ -27,23 +27,57 @@ proc runs::include {path} {
     if {![file readable $full]} {
         error "runs: $path is missing; run make first"
     }
-    set channel [open $full]
-    set text [read $channel]
-    close $channel
-    return [string map [list {$ROOT} [pwd]] $text]
+    return [string map [list {$ROOT} [pwd]] [contents $full]]
 }
 
 proc runs::include_kit_cells {} {
     return ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 }
 
+proc runs::write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc runs::contents {path} {
+    if {![file readable $path]} {
+        error "runs: $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Node set lines from the .ic lines that wrnodev writes. Branch currents
+# are left out, because a node set takes node voltages only.
+proc runs::nodeset {text} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string match {\**} [string trim $line]]} {
+            continue
+        }
+        if {![regexp "^\\.ic\\s+v\\((\[^)\\s\]+)\\)\\s*=\\s*($number)\\s*\$" $line -> node value]} {
+            error "runs: unreadable node voltage line '$line'"
+        }
+        if {[string match {*#branch} $node]} {
+            continue
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {![llength $lines]} {
+        error "runs: no node voltages to set"
+    }
+    return [join $lines \n]
+}
+
 # Starts a deck in batch and returns its run; several can run at once
 proc runs::start {name text} {
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
+    write $deck $text
     set pipe [open [list |ngspice -b $deck 2>@1]]
     return [list $name $pipe $log]
 }
