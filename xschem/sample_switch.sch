@@ -40,13 +40,13 @@ C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=on}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
 T {M_delay_n 0.6u/0.45u: dummy gate lags on} 1300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=M_dummy_n l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=M_dummy_n l=0.45u w=17.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.664p ad=3.344p ps=28.52u pd=19.12u}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=b}
 C {lab_pin.sym} 1700 30 0 1 {name=l18 lab=b}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=dummy_gate}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {M_dummy_n 20u/0.45u: 2/3 of M_pass_n, most of its charge goes to the array} 1720 -60 0 0 0.2 0.2 {}
+T {M_dummy_n 17.6u/0.45u: pedestal +0.6 mV at 0.55 V and typical, which cancels the driver and comparator offsets} 1720 -60 0 0 0.2 0.2 {}
 C {capa.sym} 2100 0 0 0 {name=Cw_a value=10f m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=l21 lab=a}
 C {lab_pin.sym} 2100 30 0 1 {name=l22 lab=vss}
