@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlists schematics logic test conversion signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic
+all: netlists logic layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -34,6 +34,7 @@ schematics:
 	cd xschem && for list in *.cell; do tclsh gen_schematic.tcl $$list || exit 1; done
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Tests, a conversion, sign-off

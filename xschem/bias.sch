@@ -78,15 +78,3 @@ C {lab_pin.sym} 820 900 0 0 {name=l37 lab=su}
 C {lab_pin.sym} 860 900 0 1 {name=l38 lab=vss}
 T {MS3 2u/0.45u: injects current from pbias into n1} 880 840 0 0 0.2 0.2 {}
 T {Mirror references at typical: pbias is the gate of MP1 (L = 2 um), 16.1 uA in 20 um = 0.81 uA/um. nbias is the gate of MN3 (L = 2 um), 4.2 uA in 2.5 um = 1.67 uA/um. Driver sources and sinks use L = 2 um at these densities, so their currents follow MP1.} 0 1200 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=Cw_pbias value=10f m=1}
-C {lab_pin.sym} 0 1470 0 1 {name=l39 lab=pbias}
-C {lab_pin.sym} 0 1530 0 1 {name=l40 lab=vss}
-T {Cw_pbias 10f: wire load estimate} 40 1440 0 0 0.2 0.2 {}
-C {capa.sym} 420 1500 0 0 {name=Cw_nbias value=10f m=1}
-C {lab_pin.sym} 420 1470 0 1 {name=l41 lab=nbias}
-C {lab_pin.sym} 420 1530 0 1 {name=l42 lab=vss}
-T {Cw_nbias 10f: wire load estimate} 460 1440 0 0 0.2 0.2 {}
-C {capa.sym} 840 1500 0 0 {name=Cw_n1 value=3f m=1}
-C {lab_pin.sym} 840 1470 0 1 {name=l43 lab=n1}
-C {lab_pin.sym} 840 1530 0 1 {name=l44 lab=vss}
-T {Cw_n1 3f: wire load estimate} 880 1440 0 0 0.2 0.2 {}

@@ -487,27 +487,3 @@ C {lab_pin.sym} 420 4830 0 1 {name=l266 lab=vss}
 T {CNB 26e-6 x 26e-6: nbias decoupling} 460 4740 0 0 0.2 0.2 {}
 T {PMOS sources at L = 2 um mirror bias MP1 (0.81 uA/um), sinks at L = 2 um mirror bias MN3 (1.67 uA/um).} 0 5100 0 0 0.2 0.2 {}
 T {Sizing at typical: gm6 = 7.5 mS, CL = 4.1 pF + 0.3 pF + 0.8 pF own and inn = 5.2 pF, Cc = 1.74 pF. (CL + Cc)/(gm6 Cc) = 0.53 kOhm cancels p2 only for C1 = 0. C1 = 0.9 pF (Cgs6 0.67 pF) moves p2 down, so Rz = 1/gm6 + 1/(Cc p2) = 1.1 kOhm, set to 1.17 kOhm by the loop and settle benches. Replica ratio M6:M11 = M7:M10R = 35, Rz gm6 = 8.3 to 8.8 over the corners.} 0 5400 0 0 0.2 0.2 {}
-C {capa.sym} 0 5700 0 0 {name=Cw_tail value=5f m=1}
-C {lab_pin.sym} 0 5670 0 1 {name=l267 lab=tail}
-C {lab_pin.sym} 0 5730 0 1 {name=l268 lab=vss}
-T {Cw_tail 5f: wire load estimate} 40 5640 0 0 0.2 0.2 {}
-C {capa.sym} 420 5700 0 0 {name=Cw_fold_a value=5f m=1}
-C {lab_pin.sym} 420 5670 0 1 {name=l269 lab=fold_a}
-C {lab_pin.sym} 420 5730 0 1 {name=l270 lab=vss}
-T {Cw_fold_a 5f: wire load estimate} 460 5640 0 0 0.2 0.2 {}
-C {capa.sym} 840 5700 0 0 {name=Cw_fold_b value=5f m=1}
-C {lab_pin.sym} 840 5670 0 1 {name=l271 lab=fold_b}
-C {lab_pin.sym} 840 5730 0 1 {name=l272 lab=vss}
-T {Cw_fold_b 5f: wire load estimate} 880 5640 0 0 0.2 0.2 {}
-C {capa.sym} 1260 5700 0 0 {name=Cw_o1 value=40f m=1}
-C {lab_pin.sym} 1260 5670 0 1 {name=l273 lab=o1}
-C {lab_pin.sym} 1260 5730 0 1 {name=l274 lab=vss}
-T {Cw_o1 40f: wire load estimate} 1300 5640 0 0 0.2 0.2 {}
-C {capa.sym} 1680 5700 0 0 {name=Cw_cz value=3f m=1}
-C {lab_pin.sym} 1680 5670 0 1 {name=l275 lab=cz}
-C {lab_pin.sym} 1680 5730 0 1 {name=l276 lab=vss}
-T {Cw_cz 3f: wire load estimate} 1720 5640 0 0 0.2 0.2 {}
-C {capa.sym} 2100 5700 0 0 {name=Cw_out value=10f m=1}
-C {lab_pin.sym} 2100 5670 0 1 {name=l277 lab=out}
-C {lab_pin.sym} 2100 5730 0 1 {name=l278 lab=vss}
-T {Cw_out 10f: wire load estimate} 2140 5640 0 0 0.2 0.2 {}

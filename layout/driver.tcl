@@ -1,0 +1,643 @@
+# ============================================================================
+# driver.tcl   layout of the unity-gain Miller driver
+# ============================================================================
+
+drc off
+cellname create driver
+load driver
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+# Every coordinate is in um and is snapped to the 5 nm grid.
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set left   [snap [expr {min($x0, $x1)}]]
+    set right  [snap [expr {max($x0, $x1)}]]
+    set bottom [snap [expr {min($y0, $y1)}]]
+    set top    [snap [expr {max($y0, $y1)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect metal4 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect metal5 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc place {name type x y parameters} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name {*}[dict merge [sg13g2::${type}_defaults] $parameters]
+    select cell $name
+    lassign [box values] left bottom right top
+    set dx [snap [expr {$x - ($left + $right) / 2.0}]]
+    set dy [snap [expr {$y - ($bottom + $top) / 2.0}]]
+    move to [snap [expr {$left + $dx}]]um [snap [expr {$bottom + $dy}]]um
+    select clear
+}
+
+# ----------------------------------------------------------------------------
+# Bus bookkeeping
+# ----------------------------------------------------------------------------
+# A bus is {net y left right} on metal2. A drop is a metal3 line at one x
+# from every bus of its net up to the net's track in the channel above.
+
+set buses   {}
+set pending {}
+
+proc bus {net y left right {height 0.29}} {
+    global buses
+    rect metal2 $left [expr {$y - $height / 2}] $right [expr {$y + $height / 2}]
+    lappend buses [list $net $y $left $right]
+}
+
+proc drop {net x group_buses} {
+    global pending
+    set low {}
+    foreach item $group_buses {
+        lassign $item bus_net y left right
+        if {$bus_net ne $net || $x < $left + 0.15 || $x > $right - 0.15} continue
+        via2 $x $y
+        if {$low eq {} || $y < $low} {set low $y}
+    }
+    if {$low eq {}} {error "drop of $net at $x meets no bus"}
+    lappend pending [list $net $x $low]
+}
+
+# Spread the drops of a group over its width, one for each distinct net
+proc drops {nets left right group_buses} {
+    set distinct {}
+    foreach net $nets {
+        if {$net ni $distinct} {lappend distinct $net}
+    }
+    set count [llength $distinct]
+    set span  [expr {$right - $left - 0.6}]
+    set step  [expr {$count > 1 ? $span / ($count - 1) : 0}]
+    if {$count > 1 && $step < 0.45} {error "no room for $count drops"}
+    set index 0
+    foreach net $distinct {
+        drop $net [snap [expr {$left + 0.3 + $index * $step}]] $group_buses
+        incr index
+    }
+}
+
+# ----------------------------------------------------------------------------
+# MOS geometry of the kit's generator
+# ----------------------------------------------------------------------------
+# Strip k sits at (k - nf/2) pitch, gate bars at w/2 + 0.14 to 0.30, the
+# guard ring's metal1 ends 0.59 beyond the outer strips and w/2 + 0.67 up.
+
+proc pitch {l} { return [expr {$l + 0.38}] }
+
+proc strip_x {cx l nf k} {
+    return [snap [expr {$cx + ($k - $nf / 2.0) * [pitch $l]}]]
+}
+
+proc ring_half {l nf} { return [expr {$nf * [pitch $l] / 2.0 + 0.59}] }
+
+proc overhang {type} {
+    return [expr {[string match *pmos $type] ? 0.69 : 0.34}]
+}
+
+proc mos_width {type l nf {ext 0.3}} {
+    return [expr {2 * ([ring_half $l $nf] + max([overhang $type], $ext))}]
+}
+
+proc mos_height {type w} {
+    return [expr {$w + 2 * (0.67 + [overhang $type])}]
+}
+
+# Ring tie: widen the bottom of the guard ring and put a bus over it
+proc ring_bus {net cx cy w l nf ext} {
+    set half [ring_half $l $nf]
+    set y    [snap [expr {$cy - $w / 2.0 - 0.665}]]
+    rect metal1 [expr {$cx - $half}] [expr {$cy - $w / 2.0 - 0.81}] [expr {$cx + $half}] [expr {$cy - $w / 2.0 - 0.51}]
+    set count [expr {max(2, int(2 * $half / 3.0))}]
+    for {set i 0} {$i < $count} {incr i} {
+        via1 [snap [expr {$cx - $half + 0.4 + $i * (2 * $half - 0.8) / ($count - 1)}]] $y
+    }
+    bus $net $y [expr {$cx - $half - $ext}] [expr {$cx + $half + $ext}] 0.2
+}
+
+# Strip vias onto the buses, which run over the fingers in the order given
+proc strip_buses {cx cy w l nf strips order ext} {
+    set half [ring_half $l $nf]
+    set top  [expr {$w / 2.0 - 0.07}]
+    set index 0
+    foreach net $order {
+        set y($net) [snap [expr {$cy + $top - 0.175 - $index * 0.52}]]
+        bus $net $y($net) [expr {$cx - $half - $ext}] [expr {$cx + $half + $ext}]
+        incr index
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        via1 [strip_x $cx $l $nf $k] $y([lindex $strips $k])
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Plain device: tied gates, source and drain buses, ring bus
+# ----------------------------------------------------------------------------
+
+proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3}} {
+    place $name $type $cx $cy [list w $w l $l nf $nf guard 1 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0]
+    set half  [ring_half $l $nf]
+    set left  [expr {$cx - $half - $ext}]
+    set right [expr {$cx + $half + $ext}]
+    set first [strip_x $cx $l $nf 0]
+    set last  [strip_x $cx $l $nf $nf]
+    global buses
+    set mark [llength $buses]
+
+    # gate bar
+    set gate_y [snap [expr {$cy + $w / 2.0 + 0.22}]]
+    rect metal1 $first [expr {$cy + $w / 2.0 + 0.115}] $last [expr {$cy + $w / 2.0 + 0.33}]
+    for {set i 0} {$i < $nf} {incr i} {
+        via1 [snap [expr {([strip_x $cx $l $nf $i] + [strip_x $cx $l $nf [expr {$i + 1}]]) / 2.0}]] $gate_y
+    }
+    bus $gate $gate_y $left $right 0.2
+
+    # source and drain
+    if {$w >= 1.0} {
+        set strips {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend strips [expr {$k % 2 ? "S" : "D"}]
+        }
+        set top [expr {$w / 2.0 - 0.07}]
+        set drain_y  [snap [expr {$cy + $top - 0.175}]]
+        set source_y [snap [expr {$cy - $top + 0.175}]]
+        for {set k 0} {$k <= $nf} {incr k} {
+            via1 [strip_x $cx $l $nf $k] [expr {$k % 2 ? $source_y : $drain_y}]
+        }
+        bus $drain  $drain_y  $left $right
+        bus $source $source_y $left $right
+    } else {
+        # too short for two buses: drain leaves left, source right
+        via1 $first $cy
+        via1 $last  $cy
+        bus $drain  $cy $left [expr {$first + 0.145}]
+        bus $source $cy [expr {$last - 0.145}] $right
+    }
+
+    ring_bus $bulk $cx $cy $w $l $nf $ext
+    return [lrange $buses $mark end]
+}
+
+# ----------------------------------------------------------------------------
+# Finger row: one diffusion, per-strip nets, per-finger gates
+# ----------------------------------------------------------------------------
+# gates holds one entry per finger: "top NET" or "bottom NET" (pad and bus),
+# "drop NET" (own drop from the top pad) or "dummy" (tied to the outer strip).
+
+proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3}} {
+    set nf [llength $gates]
+    place $name $type $cx $cy [list w $w l $l nf $nf guard 1 conn_gates 0 \
+        viasrc 0 viadrn 0 viagate 0]
+    global buses
+    set mark  [llength $buses]
+    set half  [ring_half $l $nf]
+    set left  [expr {$cx - $half - $ext}]
+    set right [expr {$cx + $half + $ext}]
+    set finger_drops {}
+
+    strip_buses $cx $cy $w $l $nf $strips $order $ext
+
+    set pad_low  [expr {$w / 2.0 + 0.115}]
+    set pad_high [expr {$w / 2.0 + 0.33}]
+    set pad_y    [expr {$w / 2.0 + 0.22}]
+    set top_nets {}
+    set bottom_nets {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [snap [expr {([strip_x $cx $l $nf $i] + [strip_x $cx $l $nf [expr {$i + 1}]]) / 2.0}]]
+        rect metal1 [expr {$x - 0.275}] [expr {$cy + $pad_low}] [expr {$x + 0.275}] [expr {$cy + $pad_high}]
+        rect metal1 [expr {$x - 0.275}] [expr {$cy - $pad_low}] [expr {$x + 0.275}] [expr {$cy - $pad_high}]
+        lassign [lindex $gates $i] kind net
+        switch $kind {
+            top {
+                via1 $x [snap [expr {$cy + $pad_y}]]
+                set top_nets $net
+            }
+            bottom {
+                via1 $x [snap [expr {$cy - $pad_y}]]
+                set bottom_nets $net
+            }
+            drop {
+                set y [snap [expr {$cy + $pad_y}]]
+                via1 $x $y
+                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+                lappend finger_drops [list $net $x $y]
+            }
+            dummy {
+                set outer [strip_x $cx $l $nf [expr {$i == 0 ? 0 : $nf}]]
+                rect metal1 $outer [expr {$cy - $pad_high}] $x [expr {$cy - $pad_low}]
+                rect metal1 [expr {$outer - 0.13}] [expr {$cy - $pad_high}] [expr {$outer + 0.13}] [expr {$cy - $w / 2.0 + 0.07}]
+            }
+        }
+    }
+    if {$top_nets ne {}} {
+        bus $top_nets [snap [expr {$cy + $pad_y}]] $left $right 0.2
+    }
+    if {$bottom_nets ne {}} {
+        bus $bottom_nets [snap [expr {$cy - $pad_y}]] $left $right 0.2
+    }
+
+    ring_bus $bulk $cx $cy $w $l $nf $ext
+    foreach item $finger_drops {
+        lassign $item net x y
+        lappend buses [list $net $y [expr {$x - 0.2}] [expr {$x + 0.2}]]
+    }
+    return [list [lrange $buses $mark end] $finger_drops]
+}
+
+# Strip nets of a row of drain-sharing pairs with one dummy at each end
+proc pair_strips {outer drains} {
+    set strips [list $outer $outer]
+    foreach drain $drains {
+        lappend strips $drain $outer
+    }
+    lappend strips $outer
+    return $strips
+}
+
+# ----------------------------------------------------------------------------
+# Channels, tracks and spines
+# ----------------------------------------------------------------------------
+# Metal4 tracks run in the channel above each row, one per net; metal3
+# spines on the right join the channels and the resistors.
+
+set track_pitch 0.6
+array set track_y {}
+array set track_x {}
+
+proc channel {index base nets} {
+    global track_y track_pitch pending
+    set i 0
+    foreach net $nets {
+        set track_y($index,$net) [snap [expr {$base + 0.5 + $i * $track_pitch}]]
+        incr i
+    }
+    foreach item $pending {
+        lassign $item net x low
+        if {![info exists track_y($index,$net)]} {error "channel $index has no track for $net"}
+        set y $track_y($index,$net)
+        rect metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        via3 $x $y
+        track_point $index $net $x
+    }
+    set pending {}
+    return [snap [expr {$base + 0.5 + $i * $track_pitch + 0.5}]]
+}
+
+proc track_point {index net x} {
+    global track_x
+    lappend track_x($index,$net) $x
+}
+
+proc draw_tracks {} {
+    global track_y track_x
+    foreach key [array names track_x] {
+        set xs    [lsort -real $track_x($key)]
+        set y     $track_y($key)
+        set left  [expr {[lindex $xs 0] - 0.15}]
+        set right [expr {max([lindex $xs end] + 0.15, $left + 1.0)}]
+        rect metal4 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Row 3: trim pairs and their switches
+# ----------------------------------------------------------------------------
+# The 32 pair slots of the trim row go A B B A, so both sides share the
+# centre. Weights take mirrored finger pairs, the unit weights the middle.
+
+set trim_l  0.45
+set trim_nf 66
+set side_a {}
+set side_b {}
+for {set slot 0} {$slot < 32} {incr slot} {
+    if {$slot % 4 == 0 || $slot % 4 == 3} {
+        lappend slot_side A
+    } else {
+        lappend slot_side B
+    }
+}
+set weight_order {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0}
+foreach side {A B} prefix {ga gb} fixed {lo hi} {
+    set fingers {}
+    for {set slot 0} {$slot < 32} {incr slot} {
+        if {[lindex $slot_side $slot] eq $side} {
+            lappend fingers [expr {2 * $slot + 1}] [expr {2 * $slot + 2}]
+        }
+    }
+    for {set i 0} {$i < 16} {incr i} {
+        set bit [lindex $weight_order $i]
+        set outer_finger [lindex $fingers $i]
+        set inner_finger [lindex $fingers end-$i]
+        if {$bit == 0} {
+            set gate_of($outer_finger) ${prefix}0
+            set gate_of($inner_finger) $fixed
+        } else {
+            set gate_of($outer_finger) $prefix$bit
+            set gate_of($inner_finger) $prefix$bit
+        }
+    }
+}
+set trim_gates [list dummy]
+set trim_drains {}
+for {set slot 0} {$slot < 32} {incr slot} {
+    lappend trim_drains [expr {[lindex $slot_side $slot] eq "A" ? "fold_b" : "fold_a"}]
+    lappend trim_gates [list drop $gate_of([expr {2 * $slot + 1}])] [list drop $gate_of([expr {2 * $slot + 2}])]
+}
+lappend trim_gates dummy
+
+set gap     2.0
+set row_y   0.0
+set trim_w  [mos_width sg13_hv_pmos $trim_l $trim_nf 1.6]
+set trim_cx [expr {$trim_w / 2.0}]
+set trim_cy [expr {$row_y + [mos_height sg13_hv_pmos 2] / 2.0}]
+lassign [finger_row xtrim sg13_hv_pmos 2 $trim_l [pair_strips tailx $trim_drains] $trim_gates \
+    {fold_b fold_a tailx} tailx $trim_cx $trim_cy 1.6] trim_buses trim_finger_drops
+foreach item $trim_finger_drops {
+    lassign $item net x y
+    drop $net $x $trim_buses
+}
+set trim_left [expr {$trim_cx - [ring_half $trim_l $trim_nf]}]
+drops {tailx fold_a fold_b} [expr {$trim_left - 1.45}] [expr {$trim_left + 0.75}] $trim_buses
+
+set x [expr {$trim_w + $gap}]
+set row_top [expr {$row_y + [mos_height sg13_hv_pmos 2]}]
+for {set bit 0} {$bit < 5} {incr bit} {
+    foreach {name type w drain gate source} [list \
+        SAH sg13_hv_nmos 1   ga$bit "trim_h\[$bit\]" hi \
+        SAL sg13_hv_nmos 1   ga$bit tb$bit           lo \
+        SBL sg13_hv_nmos 1   gb$bit "trim_h\[$bit\]" lo \
+        SBH sg13_hv_nmos 1   gb$bit tb$bit           hi \
+        MIN sg13_hv_nmos 0.5 tb$bit "trim_h\[$bit\]" vss \
+        MIP sg13_hv_pmos 1   tb$bit "trim_h\[$bit\]" vddh] {
+        set bulk [expr {$type eq "sg13_hv_pmos" ? "vddh" : "vss"}]
+        set width [mos_width $type 0.45 1]
+        set height [mos_height $type $w]
+        set cx [expr {$x + $width / 2.0}]
+        set cy [expr {$row_y + $height / 2.0}]
+        set device_buses [mos x$name$bit $type $w 0.45 1 $cx $cy $drain $gate $source $bulk]
+        set half [ring_half 0.45 1]
+        drops [list $drain $gate $bulk $source] [expr {$cx - $half - 0.3}] [expr {$cx + $half + 0.3}] $device_buses
+        set x [expr {$x + $width + ($type eq "sg13_hv_pmos" || $name eq "MIN" ? $gap : 0.6)}]
+        set row_top [expr {max($row_top, $row_y + $height)}]
+    }
+}
+set right_edge $x
+
+set trim_nets {fold_a fold_b tailx ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4 lo hi \
+    trim_h[0] trim_h[1] trim_h[2] trim_h[3] trim_h[4] tb0 tb1 tb2 tb3 tb4 vddh vss}
+set row_y [channel 3 [expr {$row_top + 1.0}] $trim_nets]
+
+# ----------------------------------------------------------------------------
+# Row 2: input pair, current sources, M7
+# ----------------------------------------------------------------------------
+# Four rows of 25 drain-sharing pairs, A B alternating, the first and last
+# rows starting with A: a common centroid in both directions.
+
+set pair_l  0.45
+set pair_nf 52
+set pair_h  [mos_height sg13_hv_pmos 2]
+set pair_w  [mos_width sg13_hv_pmos $pair_l $pair_nf]
+set pair_cx [expr {$pair_w / 2.0}]
+set input_buses {}
+for {set row 0} {$row < 4} {incr row} {
+    set first [expr {$row == 0 || $row == 3 ? "A" : "B"}]
+    set drains {}
+    set gates [list dummy]
+    for {set p 0} {$p < 25} {incr p} {
+        set side [expr {($p % 2 == 0) == ($first eq "A") ? "A" : "B"}]
+        if {$side eq "A"} {
+            lappend drains fold_b
+            lappend gates {top inp} {top inp}
+        } else {
+            lappend drains fold_a
+            lappend gates {bottom inn} {bottom inn}
+        }
+    }
+    lappend gates dummy
+    set cy [expr {$row_y + ($row + 0.5) * $pair_h}]
+    lassign [finger_row xpair$row sg13_hv_pmos 2 $pair_l [pair_strips tail $drains] $gates \
+        {fold_b fold_a tail} tail $pair_cx $cy] row_buses
+    lappend input_buses {*}$row_buses
+}
+set half [ring_half $pair_l $pair_nf]
+drops {inp inn fold_b fold_a tail} [expr {$pair_cx - $half}] [expr {$pair_cx - $half + 3.0}] $input_buses
+set row_top [expr {$row_y + 4 * $pair_h}]
+set x [expr {$pair_w + $gap}]
+
+proc row_device {name type w l nf drain gate source bulk {count 1}} {
+    global x row_y row_top gap
+    set width  [mos_width $type $l $nf]
+    set height [mos_height $type $w]
+    set cx [expr {$x + $width / 2.0}]
+    set group {}
+    for {set i 0} {$i < $count} {incr i} {
+        set cy [expr {$row_y + ($i + 0.5) * $height}]
+        lappend group {*}[mos $name[expr {$count > 1 ? "_$i" : ""}] $type $w $l $nf $cx $cy $drain $gate $source $bulk]
+    }
+    set half [ring_half $l $nf]
+    drops [list $gate $drain $source $bulk] [expr {$cx - $half}] [expr {$cx + $half}] $group
+    set x [expr {$x + $width + $gap}]
+    set row_top [expr {max($row_top, $row_y + $count * $height)}]
+}
+
+row_device xM5   sg13_hv_pmos 10.33 2 12 tail  pbias vddh vddh
+row_device xM5T  sg13_hv_pmos 9.92  2 4  tailx pbias vddh vddh
+row_device xM13  sg13_hv_pmos 3.1   2 2  vcn   pbias vddh vddh
+row_device xM12  sg13_hv_nmos 0.7   2 1  vcn   vcn   vss  vss
+row_device xM10R sg13_hv_pmos 6.2   2 2  vz    pbias vddh vddh
+row_device xM7   sg13_hv_pmos 10.87 2 20 out   pbias vddh vddh 2
+set right_edge [expr {max($right_edge, $x)}]
+
+set row_y [channel 2 [expr {$row_top + 1.0}] \
+    {inp inn fold_a fold_b tail tailx pbias vcn vz out vddh vss}]
+
+# ----------------------------------------------------------------------------
+# Row 1: folded cascode, mirror, output stage
+# ----------------------------------------------------------------------------
+
+set x 0.0
+set row_top $row_y
+
+# M3A/M3B and M8A/M8B share source and gate, so they interleave as pairs
+set m3_w [mos_width sg13_hv_nmos 2 18]
+set m3_cy [expr {$row_y + [mos_height sg13_hv_nmos 9] / 2.0}]
+lassign [finger_row xM3 sg13_hv_nmos 9 2 \
+    [pair_strips vss {fold_a fold_b fold_b fold_a fold_a fold_b fold_b fold_a}] \
+    [list dummy {*}[lrepeat 16 {top nbias}] dummy] {fold_a fold_b vss} vss [expr {$m3_w / 2.0}] $m3_cy] m3_buses
+drops {nbias fold_a fold_b vss} [expr {$m3_w / 2.0 - 10}] [expr {$m3_w / 2.0 + 10}] $m3_buses
+set x [expr {$m3_w + $gap}]
+set row_top [expr {max($row_top, $row_y + [mos_height sg13_hv_nmos 9])}]
+
+set m8_w [mos_width sg13_hv_pmos 0.6 6]
+set m8_cx [expr {$x + $m8_w / 2.0}]
+lassign [finger_row xM8 sg13_hv_pmos 7.5 0.6 {vddh vddh xa vddh xb vddh vddh} \
+    [list dummy {*}[lrepeat 4 {top ya}] dummy] {xa xb vddh} vddh $m8_cx \
+    [expr {$row_y + [mos_height sg13_hv_pmos 7.5] / 2.0}]] m8_buses
+set half [ring_half 0.6 6]
+drops {ya xa xb vddh} [expr {$m8_cx - $half}] [expr {$m8_cx + $half}] $m8_buses
+set x [expr {$x + $m8_w + $gap}]
+
+# M4A/M4B and M9A/M9B have no common terminal: A B B A units
+foreach unit {A B B A} index {0 0 1 1} {
+    set drain [expr {$unit eq "A" ? "za" : "o1"}]
+    set source [expr {$unit eq "A" ? "fold_a" : "fold_b"}]
+    row_device xM4${unit}_$index sg13_hv_nmos 10 0.6 5 $drain vcn $source vss
+}
+foreach unit {A B B A} index {0 0 1 1} {
+    set drain [expr {$unit eq "A" ? "ya" : "o1"}]
+    set source [expr {$unit eq "A" ? "xa" : "xb"}]
+    row_device xM9${unit}_$index sg13_hv_pmos 7.5 0.45 2 $drain za $source vddh
+}
+row_device xMZ  sg13_hv_nmos 3.5   0.45 2  cz  vz o1  vss
+row_device xM6  sg13_hv_nmos 14.29 0.45 35 out o1 vss vss 2
+row_device xM11 sg13_hv_nmos 14.29 0.45 2  ra  ra vss vss
+row_device xM10 sg13_hv_nmos 2     1    1  vz  vz ra  vss
+set right_edge [expr {max($right_edge, $x)}]
+
+set channel1_nets {o1 cz out vz ra za ya xa xb vcn fold_a fold_b nbias pbias hi lo vddh vss}
+set channel1_base [expr {$row_top + 1.0}]
+set cap_y [expr {[channel 1 $channel1_base $channel1_nets] + 3.0}]
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+# Each plate comes down to its track on a metal5 strip; the top plate
+# first drops to metal5 through TopVia1 below the bottom plate.
+
+set x 0.0
+foreach {name side top_net bottom_net} {
+    xCNB    26    nbias vss
+    xCPB_0  25.46 vddh  pbias
+    xCPB_1  25.46 vddh  pbias
+    xCC_0   24.04 out   cz
+    xCC_1   24.04 out   cz
+    xCDH    26    hi    vss
+    xCDL    26    lo    vss
+} {
+    set plate [expr {$side / 2.0 + 0.6}]
+    set cx [snap [expr {$x + $plate}]]
+    set cy [snap [expr {$cap_y + $plate}]]
+    place $name cap_cmim $cx $cy [list w $side l $side]
+
+    set bottom_x [snap [expr {$cx - $plate + 2.0}]]
+    set y [expr {$track_y(1,$bottom_net)}]
+    rect metal5 [expr {$bottom_x - 0.5}] [expr {$y - 0.145}] [expr {$bottom_x + 0.5}] [expr {$cy - $plate + 1.0}]
+    via4 $bottom_x $y
+    track_point 1 $bottom_net $bottom_x
+
+    set top_x [snap [expr {$cx + $plate - 3.0}]]
+    set pad_y [snap [expr {$cy - $plate - 1.3}]]
+    rect metal6 [expr {$top_x - 0.9}] [expr {$pad_y - 0.9}] [expr {$top_x + 0.9}] [expr {$cy - $side / 2.0 + 2.0}]
+    rect metal5 [expr {$top_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$top_x + 0.5}] [expr {$pad_y + 0.5}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$top_x + 0.31}] [expr {$pad_y + 0.31}]
+    set y $track_y(1,$top_net)
+    rect metal5 [expr {$top_x - 0.5}] [expr {$y - 0.145}] [expr {$top_x + 0.5}] [expr {$pad_y + 0.5}]
+    via4 $top_x $y
+    track_point 1 $top_net $top_x
+
+    set x [expr {$x + 2 * $plate + 3.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Spines and the divider
+# ----------------------------------------------------------------------------
+
+set spine_nets {vss vddh fold_a fold_b tailx pbias vcn vz out hi lo ya za vref}
+set spine_x0 [expr {$right_edge + 1.0}]
+set i 0
+foreach net $spine_nets {
+    set spine($net) [snap [expr {$spine_x0 + $i * 0.8}]]
+    set spine_low($net)  {}
+    set spine_high($net) {}
+    incr i
+}
+
+proc spine_point {net y} {
+    global spine_low spine_high
+    if {$spine_low($net) eq {} || $y < $spine_low($net)} {set spine_low($net) $y}
+    if {$spine_high($net) eq {} || $y > $spine_high($net)} {set spine_high($net) $y}
+}
+
+foreach key [array names track_y] {
+    lassign [split $key ,] index net
+    if {![info exists spine($net)] || ![info exists track_x($key)]} continue
+    via3 $spine($net) $track_y($key)
+    track_point $index $net $spine($net)
+    spine_point $net $track_y($key)
+}
+
+# rppd bodies stand upright; pad heights are staggered so that every
+# metal2 stub to a spine passes only resistor bodies
+set resistor_x0 [snap [expr {$spine_x0 + [llength $spine_nets] * 0.8 + 3.0}]]
+set resistor_y  [snap [expr {$channel1_base / 2.0 + 6.0}]]
+foreach {name w l column offset top_net bottom_net} {
+    xRDT 0.5 88   0 0    vref hi
+    xRDM 0.5 17.2 1 30   hi   lo
+    xRC  1   34   1 -22  ya   za
+    xRDB 0.5 88   2 2    lo   vss
+} {
+    set rx [snap [expr {$resistor_x0 + $column * 4.0}]]
+    set ry [snap [expr {$resistor_y + $offset}]]
+    place $name rppd $rx $ry [list w $w l $l bar 0]
+    foreach net [list $top_net $bottom_net] sign {1 -1} {
+        set y [snap [expr {$ry + $sign * ($l / 2.0 + 0.24)}]]
+        rect metal2 $spine($net) [expr {$y - 0.15}] [expr {$rx + 0.1}] [expr {$y + 0.15}]
+        via2 $spine($net) $y
+        spine_point $net $y
+    }
+}
+
+foreach net $spine_nets {
+    rect metal3 [expr {$spine($net) - 0.15}] [expr {$spine_low($net) - 0.2}] \
+        [expr {$spine($net) + 0.15}] [expr {max($spine_high($net) + 0.2, $spine_low($net) + 0.8)}]
+}
+
+draw_tracks
+
+# ----------------------------------------------------------------------------
+# Port and probe labels
+# ----------------------------------------------------------------------------
+
+foreach net {vddh vss inp inn out pbias nbias trim_h[4] trim_h[3] trim_h[2] trim_h[1] trim_h[0] hi lo o1} {
+    foreach index {1 2 3} {
+        if {[info exists track_x($index,$net)]} break
+    }
+    set lx [snap [expr {[lindex [lsort -real $track_x($index,$net)] 0]}]]
+    box values ${lx}um $track_y($index,$net)um ${lx}um $track_y($index,$net)um
+    label $net c metal4
+}
+box values $spine(vref)um [snap [expr {$spine_high(vref) - 0.1}]]um $spine(vref)um [snap [expr {$spine_high(vref) - 0.1}]]um
+label vref c metal3
+
+select top cell
+puts "driver bounding box [box values]"
+gds write driver.gds
+quit -noprompt

@@ -1,0 +1,25 @@
+# ============================================================================
+# layout.mk   drawn layouts and their pictures
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+LAYOUT_CELLS := bias driver
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# Magic writes rppd without EXTBlock, so every GDS gets it added afterwards
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(dir $@)
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) < /dev/null > $*.magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# ----------------------------------------------------------------------------
+# Layout pictures for the documents
+# ----------------------------------------------------------------------------
+
+layout-png: $(LAYOUT_CELLS:%=build/gds/%.gds)
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/layout_png.py $$cell || exit 1; done
