@@ -51,3 +51,27 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in the design notes
+# ----------------------------------------------------------------------------
+
+CROSSINGS := fast_hot_low slow_cold_split slow_hot_fast_passives fast_cold_slow_passives
+
+.PHONY: crossings overrange trim-step
+
+# Shortest bench of each block at the crossings of the specified ranges
+crossings: all
+	for corner in $(CROSSINGS); do \
+	    for bench in loop startup settle; do \
+	        signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
+	    done; \
+	done
+
+# Steps to and from 1.32 V, the absolute maximum input
+overrange: all
+	signoff sim signoff/rivet.toml settle --corner typical --at step_low=0.82 --at step_up=0,1 --at track_ns=45 --out build/overrange
+
+# Trim step at -40, 27 and 105 C over the mismatch samples
+trim-step: all
+	signoff sim signoff/rivet.toml trim_step --corner typical --samples 30 --out build/trim_step

@@ -74,7 +74,8 @@ vread_second read_second 0 {second_read + read_delay}
 
 .control
 set num_threads=1
-save v(xdut.xchannel.top) v(read_first) v(read_second)
+save v(xdut.xchannel.top) v(read_first) v(read_second) v(vdd) v(vddh)
++ v(sample_d) v(xdut.xchannel.sample_h) v(xdut.xchannel.sample_hb) v(xdut.xchannel.xcmp.tail)
 tran 1n 2510n
 let at_first = v(read_first)[0]
 let at_second = v(read_second)[0]
@@ -83,8 +84,26 @@ meas tran second find v(xdut.xchannel.top) at=$&at_second
 meas tran ripple pp v(xdut.xchannel.top) from=2450n to=2500n
 let error = 1000 * (first - second)
 let track_ripple_mv = 1000 * ripple
+* Top plate and the comparator's input gate, for over-range inputs
+let input_gate = v(xdut.xchannel.top) - v(xdut.xchannel.xcmp.tail)
+meas tran top_max max v(xdut.xchannel.top) from=2000n to=2500n
+meas tran input_gate_max max input_gate from=2000n to=2500n
+
+* Phase level shifter delay as the track ends
+let half_vdd = v(vdd)[length(v(vdd)) - 1] / 2
+let half_vddh = v(vddh)[length(v(vddh)) - 1] / 2
+let shifter_fall = -1
+let shifter_rise = -1
+meas tran shifter_fall trig v(sample_d) val=$&half_vdd fall=1 targ v(xdut.xchannel.sample_h) val=$&half_vddh td=1.9u fall=1
+meas tran shifter_rise trig v(sample_d) val=$&half_vdd fall=1 targ v(xdut.xchannel.sample_hb) val=$&half_vddh td=1.9u rise=1
+let shifter_fall_ns = 1e9 * shifter_fall
+let shifter_rise_ns = 1e9 * shifter_rise
 echo "sampled_v = $&second"
 echo "error_mv = $&error"
 echo "track_ripple_mv = $&track_ripple_mv"
+echo "shifter_fall_ns = $&shifter_fall_ns"
+echo "shifter_rise_ns = $&shifter_rise_ns"
+echo "top_max_v = $&top_max"
+echo "input_gate_max_v = $&input_gate_max"
 .endc
 .end
