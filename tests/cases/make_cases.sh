@@ -1,6 +1,6 @@
 #!/bin/sh
 # ============================================================================
-# make_cases.sh   writes the faulty logs from the hand-written ramp_good.log
+# make_cases.sh   writes the faulty cases from the hand-written good ones
 # ============================================================================
 set -e
 cd "$(dirname "$0")"
@@ -10,3 +10,8 @@ sed 's/^conversion 2 5.502e-07/conversion 2 3.502e-07/' ramp_good.log > ramp_sta
 sed 's/^conversion 1 \(.*\) 0$/conversion 1 \1 2/' ramp_good.log > ramp_missing.log
 sed 's/^supply_currents .*/supply_currents 1 -2.2e-04/' ramp_good.log > power_failed.log
 grep -v supply_currents ramp_good.log > power_absent.log
+sed 's/^\(onoise_total_n.xdrv.x2.nsg13_hv_pmos_idid = \).*/\13.2e-0x6/' noise_good.txt > noise_garbled.txt
+sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1nan/' noise_good.txt > noise_nan.txt
+sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1-1.600000e-06/' noise_good.txt > noise_negative.txt
+grep -v '^onoise_total_n.xdrv.x1.nsg13_hv_nmos_idid' noise_good.txt > noise_short.txt
+grep -v '^onoise_total = ' noise_good.txt > noise_untotalled.txt
