@@ -142,14 +142,21 @@ proc ring_bus {net cx cy w l nf ext} {
     bus $net $y [expr {$cx - $half - $ext}] [expr {$cx + $half + $ext}] 0.2
 }
 
+# Height of the strip bus at index; on wide fingers the first bus starts
+# a quarter in, clear of the gate bus
+proc strip_bus_y {cy w index pitch} {
+    set first [expr {$w >= 3.0 ? $w / 4.0 : $w / 2.0 - 0.245}]
+    return [snap [expr {$cy + $first - $index * $pitch}]]
+}
+
 # Strip vias onto the buses, which run over the fingers in the order given
-proc strip_buses {cx cy w l nf strips order ext} {
-    set half [ring_half $l $nf]
-    set top  [expr {$w / 2.0 - 0.07}]
+proc strip_buses {cx cy w l nf strips order ext {pitch 0.52}} {
+    set half   [ring_half $l $nf]
+    set height [expr {$pitch > 0.52 ? 0.2 : 0.29}]
     set index 0
     foreach net $order {
-        set y($net) [snap [expr {$cy + $top - 0.175 - $index * 0.52}]]
-        bus $net $y($net) [expr {$cx - $half - $ext}] [expr {$cx + $half + $ext}]
+        set y($net) [strip_bus_y $cy $w $index $pitch]
+        bus $net $y($net) [expr {$cx - $half - $ext}] [expr {$cx + $half + $ext}] $height
         incr index
     }
     for {set k 0} {$k <= $nf} {incr k} {
@@ -161,7 +168,7 @@ proc strip_buses {cx cy w l nf strips order ext} {
 # Plain device: tied gates, source and drain buses, ring bus
 # ----------------------------------------------------------------------------
 
-proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3}} {
+proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}}} {
     place $name $type $cx $cy [list w $w l $l nf $nf guard 1 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0]
     set half  [ring_half $l $nf]
@@ -172,13 +179,21 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3}} {
     global buses
     set mark [llength $buses]
 
-    # gate bar
+    # gate bar; a short gate bus keeps a large gate off the drain bus
     set gate_y [snap [expr {$cy + $w / 2.0 + 0.22}]]
     rect metal1 $first [expr {$cy + $w / 2.0 + 0.115}] $last [expr {$cy + $w / 2.0 + 0.33}]
-    for {set i 0} {$i < $nf} {incr i} {
-        via1 [snap [expr {([strip_x $cx $l $nf $i] + [strip_x $cx $l $nf [expr {$i + 1}]]) / 2.0}]] $gate_y
+    set gate_left  $left
+    set gate_right $right
+    if {$gate_span ne {}} {
+        lassign $gate_span gate_left gate_right
     }
-    bus $gate $gate_y $left $right 0.2
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [snap [expr {([strip_x $cx $l $nf $i] + [strip_x $cx $l $nf [expr {$i + 1}]]) / 2.0}]]
+        if {$gx - 0.145 >= $gate_left && $gx + 0.145 <= $gate_right} {
+            via1 $gx $gate_y
+        }
+    }
+    bus $gate $gate_y $gate_left $gate_right 0.2
 
     # source and drain
     if {$w >= 1.0} {
@@ -186,14 +201,22 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3}} {
         for {set k 0} {$k <= $nf} {incr k} {
             lappend strips [expr {$k % 2 ? "S" : "D"}]
         }
+        # wide fingers: thin buses a quarter in from the ends, clear of
+        # the gate and ring buses
         set top [expr {$w / 2.0 - 0.07}]
+        set height 0.29
         set drain_y  [snap [expr {$cy + $top - 0.175}]]
         set source_y [snap [expr {$cy - $top + 0.175}]]
+        if {$w >= 3.0} {
+            set height 0.2
+            set drain_y  [snap [expr {$cy + $w / 4.0}]]
+            set source_y [snap [expr {$cy - $w / 4.0}]]
+        }
         for {set k 0} {$k <= $nf} {incr k} {
             via1 [strip_x $cx $l $nf $k] [expr {$k % 2 ? $source_y : $drain_y}]
         }
-        bus $drain  $drain_y  $left $right
-        bus $source $source_y $left $right
+        bus $drain  $drain_y  $left $right $height
+        bus $source $source_y $left $right $height
     } else {
         # too short for two buses: drain leaves left, source right
         via1 $first $cy
@@ -212,7 +235,7 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3}} {
 # gates holds one entry per finger: "top NET" or "bottom NET" (pad and bus),
 # "drop NET" (own drop from the top pad) or "dummy" (tied to the outer strip).
 
-proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3}} {
+proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3} {tie bus} {pitch 0.52}} {
     set nf [llength $gates]
     place $name $type $cx $cy [list w $w l $l nf $nf guard 1 conn_gates 0 \
         viasrc 0 viadrn 0 viagate 0]
@@ -223,7 +246,7 @@ proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3}} {
     set right [expr {$cx + $half + $ext}]
     set finger_drops {}
 
-    strip_buses $cx $cy $w $l $nf $strips $order $ext
+    strip_buses $cx $cy $w $l $nf $strips $order $ext $pitch
 
     set pad_low  [expr {$w / 2.0 + 0.115}]
     set pad_high [expr {$w / 2.0 + 0.33}]
@@ -264,12 +287,28 @@ proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3}} {
         bus $bottom_nets [snap [expr {$cy - $pad_y}]] $left $right 0.2
     }
 
-    ring_bus $bulk $cx $cy $w $l $nf $ext
+    if {$tie eq "bus"} {
+        ring_bus $bulk $cx $cy $w $l $nf $ext
+    } else {
+        strip_tie $cx $cy $w $l $nf $order $bulk $pitch
+    }
     foreach item $finger_drops {
         lassign $item net x y
         lappend buses [list $net $y [expr {$x - 0.2}] [expr {$x + 0.2}]]
     }
     return [list [lrange $buses $mark end] $finger_drops]
+}
+
+# Ring tie through the outer strips: a metal1 jumper from each side of the
+# ring to the outer strip, on the bulk bus. A well that is its own source
+# needs no ring bus running beside the gate pads.
+proc strip_tie {cx cy w l nf order bulk pitch} {
+    set half [ring_half $l $nf]
+    set y    [strip_bus_y $cy $w [lsearch $order $bulk] $pitch]
+    foreach edge [list [expr {$cx - $half + 0.05}] [expr {$cx + $half - 0.05}]] \
+            strip [list [strip_x $cx $l $nf 0] [strip_x $cx $l $nf $nf]] {
+        rect metal1 $edge [expr {$y - 0.105}] $strip [expr {$y + 0.105}]
+    }
 }
 
 # Strip nets of a row of drain-sharing pairs with one dummy at each end
@@ -327,6 +366,53 @@ proc draw_tracks {} {
     }
 }
 
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# The trim row, the input pair and M3 are stacked with their last strips
+# on one x, so two metal3 straps just right of them collect fold_a and
+# fold_b from all three; M4 sits right of M3. Row 1 is planned first,
+# because M7 in row 2 goes under M6.
+
+set gap      2.0
+set pair_l   0.45
+set pair_nf  52
+set stack_ext 1.6
+
+set m5_w        [mos_width sg13_hv_pmos 2 12]
+set pair_left   [expr {$m5_w + $gap}]
+set pair_cx     [expr {$pair_left + [ring_half $pair_l $pair_nf] + $stack_ext}]
+set stack_last  [strip_x $pair_cx $pair_l $pair_nf $pair_nf]
+set strap_b     [snap [expr {$stack_last + 0.75}]]
+set strap_a     [snap [expr {$stack_last + 1.45}]]
+
+set m3_cx    [snap [expr {$stack_last - 9 * [pitch 2]}]]
+set m3_right [expr {$m3_cx + [ring_half 2 18] + $stack_ext}]
+set x [expr {$m3_right + $gap}]
+array set plan_x {}
+foreach {name width space} [list \
+    xM4A_0 [mos_width sg13_hv_nmos 0.6 5] 0.6 \
+    xM4B_0 [mos_width sg13_hv_nmos 0.6 5] 0.6 \
+    xM4B_1 [mos_width sg13_hv_nmos 0.6 5] 0.6 \
+    xM4A_1 [mos_width sg13_hv_nmos 0.6 5] $gap \
+    xM9A_0 [mos_width sg13_hv_pmos 0.45 2] $gap \
+    xM9B_0 [mos_width sg13_hv_pmos 0.45 2] $gap \
+    xM9B_1 [mos_width sg13_hv_pmos 0.45 2] $gap \
+    xM9A_1 [mos_width sg13_hv_pmos 0.45 2] $gap \
+    xM8    [mos_width sg13_hv_pmos 0.6 6] $gap \
+    xRC    3.0 $gap \
+    xMZ    [mos_width sg13_hv_nmos 0.45 2] $gap \
+    xM6    [mos_width sg13_hv_nmos 0.45 35] $gap \
+    xM11   [mos_width sg13_hv_nmos 0.45 2] $gap \
+    xM10   [mos_width sg13_hv_nmos 1 1] $gap] {
+    set plan_x($name) $x
+    set plan_w($name) $width
+    set x [expr {$x + $width + $space}]
+}
+set m6_cx   [expr {$plan_x(xM6) + $plan_w(xM6) / 2.0}]
+set m6_half [ring_half 0.45 35]
+
 # ----------------------------------------------------------------------------
 # Row 3: trim pairs and their switches
 # ----------------------------------------------------------------------------
@@ -335,8 +421,6 @@ proc draw_tracks {} {
 
 set trim_l  0.45
 set trim_nf 66
-set side_a {}
-set side_b {}
 for {set slot 0} {$slot < 32} {incr slot} {
     if {$slot % 4 == 0 || $slot % 4 == 3} {
         lappend slot_side A
@@ -373,21 +457,19 @@ for {set slot 0} {$slot < 32} {incr slot} {
 }
 lappend trim_gates dummy
 
-set gap     2.0
 set row_y   0.0
-set trim_w  [mos_width sg13_hv_pmos $trim_l $trim_nf 1.6]
-set trim_cx [expr {$trim_w / 2.0}]
+set trim_cx [snap [expr {$stack_last - $trim_nf / 2.0 * [pitch $trim_l]}]]
 set trim_cy [expr {$row_y + [mos_height sg13_hv_pmos 2] / 2.0}]
 lassign [finger_row xtrim sg13_hv_pmos 2 $trim_l [pair_strips tailx $trim_drains] $trim_gates \
-    {fold_b fold_a tailx} tailx $trim_cx $trim_cy 1.6] trim_buses trim_finger_drops
+    {fold_b fold_a tailx} tailx $trim_cx $trim_cy $stack_ext strip 0.755] trim_buses trim_finger_drops
 foreach item $trim_finger_drops {
     lassign $item net x y
     drop $net $x $trim_buses
 }
 set trim_left [expr {$trim_cx - [ring_half $trim_l $trim_nf]}]
-drops {tailx fold_a fold_b} [expr {$trim_left - 1.45}] [expr {$trim_left + 0.75}] $trim_buses
+drop tailx [snap [expr {$trim_left - 0.8}]] $trim_buses
 
-set x [expr {$trim_w + $gap}]
+set x [expr {$trim_cx + [ring_half $trim_l $trim_nf] + $stack_ext + $gap}]
 set row_top [expr {$row_y + [mos_height sg13_hv_pmos 2]}]
 for {set bit 0} {$bit < 5} {incr bit} {
     foreach {name type w drain gate source} [list \
@@ -411,21 +493,43 @@ for {set bit 0} {$bit < 5} {incr bit} {
 }
 set right_edge $x
 
-set trim_nets {fold_a fold_b tailx ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4 lo hi \
+set trim_nets {tailx ga0 ga1 ga2 ga3 ga4 gb0 gb1 gb2 gb3 gb4 lo hi \
     trim_h[0] trim_h[1] trim_h[2] trim_h[3] trim_h[4] tb0 tb1 tb2 tb3 tb4 vddh vss}
 set row_y [channel 3 [expr {$row_top + 1.0}] $trim_nets]
 
 # ----------------------------------------------------------------------------
-# Row 2: input pair, current sources, M7
+# Row 2: M5, input pair, M5T, M7
 # ----------------------------------------------------------------------------
 # Four rows of 25 drain-sharing pairs, A B alternating, the first and last
-# rows starting with A: a common centroid in both directions.
+# rows starting with A: a common centroid in both directions. The well is
+# tail, tied through the outer strips.
 
-set pair_l  0.45
-set pair_nf 52
-set pair_h  [mos_height sg13_hv_pmos 2]
-set pair_w  [mos_width sg13_hv_pmos $pair_l $pair_nf]
-set pair_cx [expr {$pair_w / 2.0}]
+proc row_device {name type w l nf drain gate source bulk {count 1}} {
+    global x row_y row_top gap
+    set width  [mos_width $type $l $nf]
+    set height [mos_height $type $w]
+    set cx [expr {$x + $width / 2.0}]
+    set group {}
+    for {set i 0} {$i < $count} {incr i} {
+        set cy [expr {$row_y + ($i + 0.5) * $height}]
+        lappend group {*}[mos $name[expr {$count > 1 ? "_$i" : ""}] $type $w $l $nf $cx $cy $drain $gate $source $bulk]
+    }
+    set half [ring_half $l $nf]
+    drops [list $gate $drain $source $bulk] [expr {$cx - $half}] [expr {$cx + $half}] $group
+    set x [expr {$x + $width + $gap}]
+    set row_top [expr {max($row_top, $row_y + $count * $height)}]
+    return $group
+}
+
+# M5 hands tail to the pair over a short track
+set m5_cx [expr {$m5_w / 2.0}]
+set m5_half [ring_half 2 12]
+set m5_buses [mos xM5 sg13_hv_pmos 10.33 2 12 $m5_cx [expr {$row_y + [mos_height sg13_hv_pmos 10.33] / 2.0}] \
+    tail pbias vddh vddh]
+drops {pbias vddh tail} [expr {$m5_cx - $m5_half}] [expr {$m5_cx + $m5_half + 0.3}] $m5_buses
+set row_top [expr {$row_y + [mos_height sg13_hv_pmos 10.33]}]
+
+set pair_h [mos_height sg13_hv_pmos 2]
 set input_buses {}
 for {set row 0} {$row < 4} {incr row} {
     set first [expr {$row == 0 || $row == 3 ? "A" : "B"}]
@@ -444,85 +548,121 @@ for {set row 0} {$row < 4} {incr row} {
     lappend gates dummy
     set cy [expr {$row_y + ($row + 0.5) * $pair_h}]
     lassign [finger_row xpair$row sg13_hv_pmos 2 $pair_l [pair_strips tail $drains] $gates \
-        {fold_b fold_a tail} tail $pair_cx $cy] row_buses
+        {fold_b fold_a tail} tail $pair_cx $cy $stack_ext strip 0.755] row_buses
     lappend input_buses {*}$row_buses
 }
-set half [ring_half $pair_l $pair_nf]
-drops {inp inn fold_b fold_a tail} [expr {$pair_cx - $half}] [expr {$pair_cx - $half + 3.0}] $input_buses
-set row_top [expr {$row_y + 4 * $pair_h}]
-set x [expr {$pair_w + $gap}]
+set pair_bus_left [expr {$pair_cx - [ring_half $pair_l $pair_nf] - $stack_ext}]
+drops {tail inp inn} $pair_bus_left [expr {$pair_bus_left + 2.0}] $input_buses
+set row_top [expr {max($row_top, $row_y + 4 * $pair_h)}]
 
-proc row_device {name type w l nf drain gate source bulk {count 1}} {
-    global x row_y row_top gap
-    set width  [mos_width $type $l $nf]
-    set height [mos_height $type $w]
-    set cx [expr {$x + $width / 2.0}]
-    set group {}
-    for {set i 0} {$i < $count} {incr i} {
-        set cy [expr {$row_y + ($i + 0.5) * $height}]
-        lappend group {*}[mos $name[expr {$count > 1 ? "_$i" : ""}] $type $w $l $nf $cx $cy $drain $gate $source $bulk]
-    }
-    set half [ring_half $l $nf]
-    drops [list $gate $drain $source $bulk] [expr {$cx - $half}] [expr {$cx + $half}] $group
-    set x [expr {$x + $width + $gap}]
-    set row_top [expr {max($row_top, $row_y + $count * $height)}]
+set x [expr {$pair_cx + [ring_half $pair_l $pair_nf] + $stack_ext + $gap}]
+row_device xM5T sg13_hv_pmos 9.92 2 4 tailx pbias vddh vddh
+
+# M7 lies under M6; M6's drain drop comes down through it, so M7 drops
+# only pbias and vddh, right of M6
+set m7_w    [mos_width sg13_hv_pmos 2 20]
+set m7_cx   [expr {$plan_x(xM6) - 2.0 + $m7_w / 2.0}]
+set m7_h    [mos_height sg13_hv_pmos 10.87]
+set m7_buses {}
+for {set i 0} {$i < 2} {incr i} {
+    lappend m7_buses {*}[mos xM7_$i sg13_hv_pmos 10.87 2 20 $m7_cx [expr {$row_y + ($i + 0.5) * $m7_h}] \
+        out pbias vddh vddh]
 }
+drops {pbias vddh} [expr {$m6_cx + $m6_half + 1.0}] [expr {$m7_cx + [ring_half 2 20]}] $m7_buses
+set row_top [expr {max($row_top, $row_y + 2 * $m7_h)}]
+set right_edge [expr {max($right_edge, $m7_cx + $m7_w / 2.0 + $gap)}]
 
-row_device xM5   sg13_hv_pmos 10.33 2 12 tail  pbias vddh vddh
-row_device xM5T  sg13_hv_pmos 9.92  2 4  tailx pbias vddh vddh
-row_device xM13  sg13_hv_pmos 3.1   2 2  vcn   pbias vddh vddh
-row_device xM12  sg13_hv_nmos 0.7   2 1  vcn   vcn   vss  vss
-row_device xM10R sg13_hv_pmos 6.2   2 2  vz    pbias vddh vddh
-row_device xM7   sg13_hv_pmos 10.87 2 20 out   pbias vddh vddh 2
-set right_edge [expr {max($right_edge, $x)}]
-
-set row_y [channel 2 [expr {$row_top + 1.0}] \
-    {inp inn fold_a fold_b tail tailx pbias vcn vz out vddh vss}]
+set row_y [channel 2 [expr {$row_top + 1.0}] {tail inp inn tailx pbias vddh vss}]
 
 # ----------------------------------------------------------------------------
-# Row 1: folded cascode, mirror, output stage
+# Row 1: M3, cascodes, loads, output stage
 # ----------------------------------------------------------------------------
 
-set x 0.0
+# Bias devices fill the room left of M3
 set row_top $row_y
+set x 0.0
+row_device xM13  sg13_hv_pmos 3.1 2 2 vcn pbias vddh vddh
+row_device xM12  sg13_hv_nmos 0.7 2 1 vcn vcn   vss  vss
+row_device xM10R sg13_hv_pmos 6.2 2 2 vz  pbias vddh vddh
 
-# M3A/M3B and M8A/M8B share source and gate, so they interleave as pairs
-set m3_w [mos_width sg13_hv_nmos 2 18]
+# M3A/M3B share source and gate, so they interleave as pairs
 set m3_cy [expr {$row_y + [mos_height sg13_hv_nmos 9] / 2.0}]
 lassign [finger_row xM3 sg13_hv_nmos 9 2 \
     [pair_strips vss {fold_a fold_b fold_b fold_a fold_a fold_b fold_b fold_a}] \
-    [list dummy {*}[lrepeat 16 {top nbias}] dummy] {fold_a fold_b vss} vss [expr {$m3_w / 2.0}] $m3_cy] m3_buses
-drops {nbias fold_a fold_b vss} [expr {$m3_w / 2.0 - 10}] [expr {$m3_w / 2.0 + 10}] $m3_buses
-set x [expr {$m3_w + $gap}]
+    [list dummy {*}[lrepeat 16 {top nbias}] dummy] {vss fold_a fold_b} vss $m3_cx $m3_cy $stack_ext bus 1.5] m3_buses
+drops {nbias vss} [expr {$m3_cx - 10}] [expr {$m3_cx + 10}] $m3_buses
 set row_top [expr {max($row_top, $row_y + [mos_height sg13_hv_nmos 9])}]
 
-set m8_w [mos_width sg13_hv_pmos 0.6 6]
-set m8_cx [expr {$x + $m8_w / 2.0}]
-lassign [finger_row xM8 sg13_hv_pmos 7.5 0.6 {vddh vddh xa vddh xb vddh vddh} \
-    [list dummy {*}[lrepeat 4 {top ya}] dummy] {xa xb vddh} vddh $m8_cx \
-    [expr {$row_y + [mos_height sg13_hv_pmos 7.5] / 2.0}]] m8_buses
-set half [ring_half 0.6 6]
-drops {ya xa xb vddh} [expr {$m8_cx - $half}] [expr {$m8_cx + $half}] $m8_buses
-set x [expr {$x + $m8_w + $gap}]
+# Fold straps through the trim row, the pair and M3
+set stack_buses [concat $trim_buses $input_buses $m3_buses]
+drop fold_b $strap_b $stack_buses
+drop fold_a $strap_a $stack_buses
+
+# The cascodes, loads and MZ hang from the top of the row, under
+# channel 1, so their drops are short; M6 sets the row height.
+set row1_base $row_y
+set m6_h      [mos_height sg13_hv_nmos 14.29]
+set row1_top  [expr {$row1_base + 2 * $m6_h}]
 
 # M4A/M4B and M9A/M9B have no common terminal: A B B A units
+set row_y [expr {$row1_top - [mos_height sg13_hv_nmos 10]}]
 foreach unit {A B B A} index {0 0 1 1} {
+    set x $plan_x(xM4${unit}_$index)
     set drain [expr {$unit eq "A" ? "za" : "o1"}]
     set source [expr {$unit eq "A" ? "fold_a" : "fold_b"}]
     row_device xM4${unit}_$index sg13_hv_nmos 10 0.6 5 $drain vcn $source vss
 }
+set row_y [expr {$row1_top - [mos_height sg13_hv_pmos 7.5]}]
 foreach unit {A B B A} index {0 0 1 1} {
+    set x $plan_x(xM9${unit}_$index)
     set drain [expr {$unit eq "A" ? "ya" : "o1"}]
     set source [expr {$unit eq "A" ? "xa" : "xb"}]
     row_device xM9${unit}_$index sg13_hv_pmos 7.5 0.45 2 $drain za $source vddh
 }
-row_device xMZ  sg13_hv_nmos 3.5   0.45 2  cz  vz o1  vss
-row_device xM6  sg13_hv_nmos 14.29 0.45 35 out o1 vss vss 2
-row_device xM11 sg13_hv_nmos 14.29 0.45 2  ra  ra vss vss
-row_device xM10 sg13_hv_nmos 2     1    1  vz  vz ra  vss
+
+set m8_cx [expr {$plan_x(xM8) + $plan_w(xM8) / 2.0}]
+lassign [finger_row xM8 sg13_hv_pmos 7.5 0.6 {vddh vddh xa vddh xb vddh vddh} \
+    [list dummy {*}[lrepeat 4 {top ya}] dummy] {vddh xa xb} vddh $m8_cx \
+    [expr {$row_y + [mos_height sg13_hv_pmos 7.5] / 2.0}] 0.3 bus 1.5] m8_buses
+set half [ring_half 0.6 6]
+drops {ya xa xb vddh} [expr {$m8_cx - $half}] [expr {$m8_cx + $half}] $m8_buses
+
+# RC stands upright; each end rises to its track on its own side
+set rc_l 34
+set rc_x [snap [expr {$plan_x(xRC) + 1.5}]]
+set row_y $row1_base
+set rc_y [snap [expr {$row_y + $rc_l / 2.0 + 1.0}]]
+place xRC rppd $rc_x $rc_y [list w 1 l $rc_l bar 0]
+foreach net {ya za} sign {1 -1} {
+    set y [snap [expr {$rc_y + $sign * ($rc_l / 2.0 + 0.24)}]]
+    set side [snap [expr {$rc_x + $sign * 1.0}]]
+    rect metal2 $side [expr {$y - 0.15}] [expr {$rc_x - $sign * 0.1}] [expr {$y + 0.15}]
+    via2 $side $y
+    lappend pending [list $net $side $y]
+}
+set row_top [expr {max($row_top, $rc_y + $rc_l / 2.0 + 1.0)}]
+
+set x $plan_x(xMZ)
+set row_y [expr {$row1_top - [mos_height sg13_hv_nmos 3.5]}]
+row_device xMZ sg13_hv_nmos 3.5 0.45 2 cz vz o1 vss
+set row_y $row1_base
+
+# M6's drain drop also joins M7's drain buses below
+set m6_buses {}
+for {set i 0} {$i < 2} {incr i} {
+    lappend m6_buses {*}[mos xM6_$i sg13_hv_nmos 14.29 0.45 35 $m6_cx [expr {$row_y + ($i + 0.5) * $m6_h}] \
+        out o1 vss vss 0.3 [list [expr {$m6_cx - $m6_half - 0.3}] [expr {$m6_cx - $m6_half + 1.6}]]]
+}
+drops {o1 out vss} [expr {$m6_cx - $m6_half}] [expr {$m6_cx + $m6_half}] [concat $m6_buses $m7_buses]
+set row_top [expr {max($row_top, $row_y + 2 * $m6_h)}]
+
+set x $plan_x(xM11)
+row_device xM11 sg13_hv_nmos 14.29 0.45 2 ra ra vss vss
+row_device xM10 sg13_hv_nmos 2     1    1 vz vz ra  vss
 set right_edge [expr {max($right_edge, $x)}]
 
-set channel1_nets {o1 cz out vz ra za ya xa xb vcn fold_a fold_b nbias pbias hi lo vddh vss}
+# Empty tracks keep fold_a, fold_b and o1 apart
+set channel1_nets {fold_a - fold_b - o1 - za ya xa xb cz out vz ra vcn nbias pbias hi lo vddh vss}
 set channel1_base [expr {$row_top + 1.0}]
 set cap_y [expr {[channel 1 $channel1_base $channel1_nets] + 3.0}]
 
@@ -530,17 +670,18 @@ set cap_y [expr {[channel 1 $channel1_base $channel1_nets] + 3.0}]
 # MIM capacitors
 # ----------------------------------------------------------------------------
 # Each plate comes down to its track on a metal5 strip; the top plate
-# first drops to metal5 through TopVia1 below the bottom plate.
+# first drops to metal5 through TopVia1 below the bottom plate. Cc ends
+# up over MZ and M6.
 
 set x 0.0
 foreach {name side top_net bottom_net} {
     xCNB    26    nbias vss
     xCPB_0  25.46 vddh  pbias
     xCPB_1  25.46 vddh  pbias
-    xCC_0   24.04 out   cz
-    xCC_1   24.04 out   cz
     xCDH    26    hi    vss
     xCDL    26    lo    vss
+    xCC_0   24.04 out   cz
+    xCC_1   24.04 out   cz
 } {
     set plate [expr {$side / 2.0 + 0.6}]
     set cx [snap [expr {$x + $plate}]]
@@ -569,8 +710,9 @@ foreach {name side top_net bottom_net} {
 # ----------------------------------------------------------------------------
 # Spines and the divider
 # ----------------------------------------------------------------------------
+# Only static nets have spines; the signal nets stay in their channel.
 
-set spine_nets {vss vddh fold_a fold_b tailx pbias vcn vz out hi lo ya za vref}
+set spine_nets {vss vddh tailx pbias vcn vz hi lo vref}
 set spine_x0 [expr {$right_edge + 1.0}]
 set i 0
 foreach net $spine_nets {
@@ -601,7 +743,6 @@ set resistor_y  [snap [expr {$channel1_base / 2.0 + 6.0}]]
 foreach {name w l column offset top_net bottom_net} {
     xRDT 0.5 88   0 0    vref hi
     xRDM 0.5 17.2 1 30   hi   lo
-    xRC  1   34   1 -22  ya   za
     xRDB 0.5 88   2 2    lo   vss
 } {
     set rx [snap [expr {$resistor_x0 + $column * 4.0}]]
