@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlists schematics logic test conversion signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic layout
+all: netlists logic layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem

@@ -35,16 +35,17 @@ rin vin_source vin 1k
 * Macro analog top
 xdut vddh vdd 0 vref vin clk_pin
 + trim_high 0 0 0 0
-+ sample_d bit_d9 bit_d8 bit_d7 bit_d6 bit_d5 bit_d4 bit_d3 bit_d2 bit_d1 bit_d0
++ sample_d idle_d bit_d9 bit_d8 bit_d7 bit_d6 bit_d5 bit_d4 bit_d3 bit_d2 bit_d1 bit_d0
 + dec_d clk_d rivet_analog
 
 * SAR control, co-simulated
 abridge_in [clk_d reset_pin dec_d] [clk_logic reset_logic dec_logic] logic_in
 .model logic_in adc_bridge in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p
 acontrol [clk_logic reset_logic dec_logic]
-+ [sample_logic b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 valid_logic] null control
-abridge_out [sample_logic b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
-+ [sample_d bit_d9 bit_d8 bit_d7 bit_d6 bit_d5 bit_d4 bit_d3 bit_d2 bit_d1 bit_d0] logic_out
++ [sample_logic idle_logic b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 valid_logic]
++ null control
+abridge_out [sample_logic idle_logic b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
++ [sample_d idle_d bit_d9 bit_d8 bit_d7 bit_d6 bit_d5 bit_d4 bit_d3 bit_d2 bit_d1 bit_d0] logic_out
 abridge_code [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 valid_logic]
 + [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=1e-15

@@ -18,11 +18,12 @@ xreset rst_n reset_source vbench 0 sg13g2_buf_1
 vdec   dec_source 0 pulse(0 {vdd} {7.5 * period + 1n} 100p 100p {2 * period - 100p} {4 * period})
 xdec   dec dec_source vbench 0 sg13g2_buf_1
 
-xcontrol vdd 0 clk rst_n dec sample
+xcontrol vdd 0 clk rst_n dec sample idle
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid sar_ctrl_cells
 
 cload_sample sample 0 8f
+cload_idle idle 0 8f
 cload_bit9 bit9 0 8f
 cload_bit8 bit8 0 8f
 cload_bit7 bit7 0 8f

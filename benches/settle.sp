@@ -60,9 +60,10 @@ vtrim_mid  trim_mid  0 pwl(0 0 200n {vdd})
 * ----------------------------------------------------------------------------
 * Macro analog top, logic side held
 * ----------------------------------------------------------------------------
+* idle_d follows sample_d, so the comparator decides in every hold
 xdut vddh vdd 0 vref vin clk_pin
 + trim_mid 0 0 0 0
-+ sample_d code_high 0 0 0 0 0 0 0 0 0
++ sample_d sample_d code_high 0 0 0 0 0 0 0 0 0
 + dec_d clk_d rivet_analog
 
 .include $ROOT/spice/channel.spice

@@ -28,9 +28,10 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
+* idle_d follows sample_d, so the comparator decides once the sample is held
 xdut vddh vdd 0 vref vin clk_pin
 + trim4 trim3 trim2 trim1 trim0
-+ sample_d code_high 0 0 0 0 0 0 0 0 0
++ sample_d sample_d code_high 0 0 0 0 0 0 0 0 0
 + dec_d clk_d rivet_analog
 
 * The operating point of the driver failed at some corners and inputs from

@@ -9,6 +9,7 @@ module sar_ctrl (
   input  logic       rst_n,
   input  logic       dec,
   output logic       sample,
+  output logic       idle,
   output logic [9:0] \bit ,
   output logic [9:0] dout,
   output logic       valid
@@ -41,18 +42,21 @@ module sar_ctrl (
   // Sequencer
   // ---------------------------------------------------------------------------
   // Reset is asserted asynchronously and loads the last phase with the switch
-  // closed, so the first rising edge with rst_n high starts cycle 0.
+  // closed, so the first rising edge with rst_n high starts cycle 0. idle
+  // holds the comparator in reset in every cycle whose decision is not read.
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase  <= LAST_PHASE;
       sample <= 1'b1;
+      idle   <= 1'b1;
       \bit   <= SAMPLE_CODE;
       dout   <= '0;
       valid  <= 1'b0;
     end else begin
       phase  <= phase + 4'd1;
       sample <= phase == LAST_PHASE || phase < FIRST_TRIAL - 4'd1;
+      idle   <= phase < FIRST_TRIAL - 4'd1 || phase >= LAST_TRIAL;
       valid  <= phase == LAST_TRIAL;
 
       if (trial != '0)

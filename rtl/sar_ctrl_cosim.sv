@@ -9,20 +9,22 @@
 //   inputs          [2]      clk
 //                   [1]      rst_n
 //                   [0]      dec
-//   outputs         [21]     sample
+//   outputs         [22]     sample
+//                   [21]     idle
 //                   [20:11]  bit[9] to bit[0]
 //                   [10:1]   dout[9] to dout[0]
 //                   [0]      valid
 module sar_ctrl_cosim (
   input  logic [2:0]  inputs,
-  output logic [21:0] outputs
+  output logic [22:0] outputs
 );
 
   sar_ctrl control (
     .clk    (inputs[2]),
     .rst_n  (inputs[1]),
     .dec    (inputs[0]),
-    .sample (outputs[21]),
+    .sample (outputs[22]),
+    .idle   (outputs[21]),
     .\bit   (outputs[20:11]),
     .dout   (outputs[10:1]),
     .valid  (outputs[0])

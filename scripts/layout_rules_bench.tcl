@@ -16,6 +16,24 @@ if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
 }
 
 # ----------------------------------------------------------------------------
+# Blocks of this run
+# ----------------------------------------------------------------------------
+# The run's netlist must hold every measured block, so that the figures
+# belong to the layouts whose extraction the run simulates.
+
+if {![info exists env(SIGNOFF_NETLIST)] || ![file readable $env(SIGNOFF_NETLIST)]} {
+    fail "no netlist of the run in SIGNOFF_NETLIST"
+}
+set channel [open $env(SIGNOFF_NETLIST)]
+set netlist [read $channel]
+close $channel
+foreach block $blocks {
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$block\\s" $netlist]} {
+        fail "$block is not in the netlist $env(SIGNOFF_NETLIST)"
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Each block
 # ----------------------------------------------------------------------------
 

@@ -4,7 +4,7 @@
 # ============================================================================
 
 set subcircuit sar_ctrl_cells
-set port_widths {clk 1 rst_n 1 dec 1 sample 1 bit 10 dout 10 valid 1}
+set port_widths {clk 1 rst_n 1 dec 1 sample 1 idle 1 bit 10 dout 10 valid 1}
 set output_pins {Q Q_N X Y Z L_HI L_LO GCLK}
 
 proc fail {message} {

@@ -2,21 +2,23 @@
 * rivet_analog.spice   analog top with its logic interface cells
 * ============================================================================
 *
-* The logic side (sample_d, bit_d, dec_d, clk_d) runs on VDD and connects
-* to the SAR control. Every net between the control and the analog passes
-* through a kit standard cell.
+* The logic side (sample_d, idle_d, bit_d, dec_d, clk_d) runs on VDD and
+* connects to the SAR control. Every net between the control and the analog
+* passes through a kit standard cell. idle_d holds the comparator in reset in
+* every cycle whose decision is not read.
 
 .subckt rivet_analog VDDH VDD VSS VREF VIN CLK
 + TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
-+ sample_d bit_d[9] bit_d[8] bit_d[7] bit_d[6] bit_d[5] bit_d[4] bit_d[3] bit_d[2] bit_d[1] bit_d[0]
++ sample_d idle_d bit_d[9] bit_d[8] bit_d[7] bit_d[6] bit_d[5] bit_d[4] bit_d[3] bit_d[2] bit_d[1] bit_d[0]
 + dec_d clk_d
 
 * Clock and comparator clock
 xclk_buf  clk_d  CLK VDD VSS sg13g2_buf_4
-xclk_cmp  cmp_clk clk_d sample VDD VSS sg13g2_nor2_2
+xclk_cmp  cmp_clk clk_d idle VDD VSS sg13g2_nor2_2
 
 * Control to analog
 xbuf_sample sample sample_d VDD VSS sg13g2_buf_2
+xbuf_idle   idle   idle_d   VDD VSS sg13g2_buf_2
 xbuf_bit9 bit[9] bit_d[9] VDD VSS sg13g2_buf_2
 xbuf_bit8 bit[8] bit_d[8] VDD VSS sg13g2_buf_2
 xbuf_bit7 bit[7] bit_d[7] VDD VSS sg13g2_buf_2

@@ -103,13 +103,18 @@ proc run_bench {folder} {
     set here [pwd]
     cd $folder
     try {
-        run [info nameofexecutable] $::bench
+        with_env SIGNOFF_NETLIST [file join $folder netlist.spice] {
+            set result [run [info nameofexecutable] $::bench]
+        }
     } finally {
         cd $here
     }
+    return $result
 }
 
-proc bench_folder {name driver bias} {
+# A folder with the two GDS files and a run netlist holding the subcircuits
+# named in blocks
+proc bench_folder {name driver bias {blocks {driver bias}}} {
     set folder [file join $::scratch $name]
     file mkdir [file join $folder build gds]
     foreach block {driver bias} source [list $driver $bias] {
@@ -117,6 +122,11 @@ proc bench_folder {name driver bias} {
             file copy -force [case $source] [file join $folder build gds $block.gds]
         }
     }
+    set channel [open [file join $folder netlist.spice] w]
+    foreach block $blocks {
+        puts $channel ".subckt $block a b\n.ends $block"
+    }
+    close $channel
     return $folder
 }
 
@@ -322,6 +332,11 @@ test bench-no-bias {a missing bias GDS fails the bench} -body {
 test bench-no-driver {a missing driver GDS fails the bench} -body {
     lassign [run_bench [bench_folder no_driver "" mixed]] status stdout stderr
     list [expr {$status != 0}] $stdout [string match "*build/gds/driver.gds is missing*" $stderr]
+} -result {1 {} 1}
+
+test bench-not-run {a block missing from the run's netlist fails the bench} -body {
+    lassign [run_bench [bench_folder not_run mixed mixed driver]] status stdout stderr
+    list [expr {$status != 0}] $stdout [string match "*bias is not in the netlist*" $stderr]
 } -result {1 {} 1}
 
 test bench-corrupt {a corrupt GDS fails the bench} -body {
