@@ -28,6 +28,21 @@ reached 29 uA at fast_cold. K = 2.4 with R = 2.9 kOhm keeps it between
 With a narrow MS2 the start-up node stayed between 0.7 and 1.5 V after the
 bias had started, so MS3 kept injecting. MS2 was widened to 8u/0.45u.
 
+1.4 Drawing the bias
+--------------------
+
+The first LVS run left MN3's gate open. With only a top gate contact the
+kit's generator centres the cell, not the gate, so every gate sat 0.095 um
+below where the script put it, and MN3's drain-to-gate link missed. The cell
+origin is now raised by that amount. The n-well reached only 0.5 um past the
+ntap ring (NW.e1 needs 0.62 um in thick oxide) and the ring's Metal1 left
+notches at its corners (M1.b), both mended in the script. A snaked rsil from
+Magic's generator extracted with a negative width, so R1 is drawn as 21
+straight bars of 20 um joined in series with Metal1, which LVS merges back
+to 420 um. LVS also refused the wire load estimates of the device list as
+ideal elements, so the drawn blocks no longer carry them and the extraction
+gives their wiring instead.
+
 2 Driver
 ========
 
@@ -74,16 +89,23 @@ A narrower M12 (0.7 um) puts the fold nodes near 0.35 V.
 2.6 Noise above its budget
 --------------------------
 
-The driver's noise sampled on the array is 149 uV rms at slow_hot against a
-budget of 90 uV (a .noise estimate with the source resistor and the switch
-made noiseless, in the driver's first-cut bench). The folded cascode's sinks,
-loads and trim pairs add about 1.7 times the input pair's noise, which gives
-about 6.6 kT/Cc, where 90 uV allows 2.7 kT/Cc. A telescopic load would avoid
-the sink noise but has no headroom at VIN = 0.15 V. Reaching 90 uV would
-take about 2.7 times Cc and gm1, well over the power budget. With 149 uV the
-budget totals 415 uV at slow_hot, 56.6 dB against the 56 dB of the
-specification, so the margin shrinks from 1 dB to 0.6 dB. The model bench
-will judge it.
+The first cut's bench put the driver's sampled noise at 149 uV rms at
+slow_hot against a budget of 90 uV. The folded cascode's sinks, loads and
+trim pairs add about 1.7 times the input pair's noise, which gives about
+6.6 kT/Cc, where 90 uV allows 2.7 kT/Cc. A telescopic load would avoid the
+sink noise but has no headroom at VIN = 0.15 V, and 90 uV would take about
+2.7 times Cc and gm1, well over the power budget. The budget was re-balanced
+instead, with quantization taken at the input-referred LSB of about 0.93 mV
+(268 uV): driver 160 uV, comparator 210 uV, kT/C 36 uV, VCM divider 40 uV,
+CDAC mismatch, settling residue and distortion 110 uV, which totals 396 uV
+(57.0 dB) at the limits. The noise_driver bench now takes the noise as the
+charge that flows through the switch over the array capacitance, because
+the bottom-plate drivers move the plates with the top in track and that part
+is not kept once the plates are driven again. On the extracted driver it
+gives 145 uV at slow_hot and 105 to 130 uV at the other corners, and the
+estimate reaches 58.0 dB at slow_hot with the comparator's .noise estimate
+(runs of the noise benches at each corner, extracted driver and bias,
+schematic switch, array and comparator).
 
 2.7 Operating point from a zero start
 -------------------------------------
@@ -102,6 +124,39 @@ where the top plate floats by design, and the settle and adc_ramp runs at
 the cold corners, at 0 V supply) converged only through ngspice's transient
 fallback. None of those runs failed, and the transient benches read nothing
 before 2 us.
+
+2.8 Phase margin lost in the first drawing
+-----------------------------------------
+
+The first drawing routed every net on long Metal4 tracks and Metal3 spines.
+Its extraction gave 320 and 336 fF on the fold nodes (5 fF had been
+estimated), 253 fF on tail, 210 fF on out and 186 fF on o1, and the track
+phase margin at fast_cold fell to 51 degrees. The second floorplan stacks the
+trim row, the input pair and M3 with their fold strips in one column joined
+by two short Metal3 straps, puts M7 under M6 so that one drop carries out to
+M7 and Cc, narrows and spaces the strip buses in the 2 um rows, and keeps
+spines for static nets only. The fold nodes came down to 107 and 126 fF,
+tail to 200 fF, out to 153 fF and o1 to 157 fF, of which about 112 fF lies
+in M6's own generator cells. The margin at fast_cold is 56.1 degrees.
+Scaling the extracted capacitances one group at a time showed the mirror
+nodes (za, ya, xa, xb) and then o1 and the fold nodes to be worth the most
+per fF, and that most of what is left sits inside the devices.
+
+2.9 Drawing the driver
+----------------------
+
+Magic writes rppd without the EXTBlock layer, so the kit's decks saw no
+resistor and LVS counted 0 rppd against 4. layout/extblock.py adds EXTBlock
+over each rppd body after Magic writes the GDS. The end dummies of M3 and M8
+first had their gates on nbias and ya, so LVS did not drop them as shorted
+dummies; each dummy gate is now tied to its outer strip. A widened ring tie
+of 0.31 um sat 0.21 um from a gate bar (M1.e), and single-via tracks and
+spines were under the minimum area on Metal3 and Metal4 (M3.d, M4.d). The
+tie was narrowed to 0.30 um, and tracks and spines got a minimum length.
+Magic writes a node's whole diffusion, tap rings included, on the first
+device terminal that it lists for the node. In the driver every such lump
+lands on a source whose bulk is the same net, so it adds no capacitance in
+simulation.
 
 3 CDAC
 ======
@@ -217,3 +272,16 @@ and a dummy of two thirds of the switch (most of the switch charge goes to
 the 4.25 pF array, not to the driver), give -2.0 to +2.5 mV over the
 corners. A PMOS dummy added -2 mV and was removed, because the PMOS switch
 is off over the whole range at slow_cold (its body sits at VDDH).
+
+6.3 Systematic channel offset
+-----------------------------
+
+Over the 30 trim samples the untrimmed offset had a mean of about -3.8 mV,
+which used up most of the trim span's negative side. A trim deck without
+mismatch put the nominal channel offset at -2.72 mV at typical, made of a
+switch pedestal of +3.44 mV at VCM, a driver offset of -0.52 mV, a
+comparator offset of +0.27 mV and VCM 0.06 mV low. The dummy over-compensated
+the switch charge. At 17.6 um the pedestal at 0.55 V is about +0.6 mV, which
+cancels the other parts (17 um gave -0.11 mV and 15 um -2.49 mV in the same
+deck).
+

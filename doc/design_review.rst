@@ -147,3 +147,107 @@ with the shortest run that could show it, and the table gives the result.
        itself passed in both, as the case says.
      - The project's own row track_quiet (settle bench, top plate peak to
        peak over the last 50 ns of a long track, at most 1 mV).
+
+4 Review of the first landing
+=============================
+
+The first landing was read as a design review (its device lists, benches,
+sign-off logs and a few extra runs), and the plan for the drawn core and the
+model was read with it. The findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The driver's sampled noise (149 uV at slow_hot) was over its 90 uV
+       budget, which left the budget's SNDR estimate 0.6 dB above the
+       specification.
+     - serious
+     - The budget was re-balanced around the input-referred LSB (quantization
+       268 uV, driver 160 uV, comparator 210 uV, CDAC and distortion
+       110 uV, 57.0 dB at its limits), and .noise benches of the driver and
+       the comparator run at every corner.
+     - Rows driver_noise and comparator_noise at every corner, with
+       noise_band and resistor_noise guarding the integration; the model
+       row sndr once the model exists.
+   * - L2
+     - CI took 40 minutes and about 250 CPU-minutes, and the long converter
+       runs started last.
+     - serious
+     - The locked rows list the longest benches first. The trim bench
+       starts each decision from a node set and makes 40 decisions a
+       sample instead of 69, and the trim step at -40 and 105 C moved to
+       make trim-step.
+     - The README's CPU table of each landing's CI run.
+   * - L3
+     - The decks included the kit's standard cells from a fixed install
+       path.
+     - minor
+     - Decks leave the kit cells to the sign-off tool, and command benches
+       take them from PDK_ROOT.
+     - A search of benches/, spice/ and scripts/ for the path finds none.
+   * - L4
+     - The untrimmed offset had a mean of about -3.8 mV, so a sample at
+       4.5 sigma could not be trimmed with a small step.
+     - moderate
+     - The nominal channel offset was -2.72 mV at typical: a switch pedestal
+       of +3.44 mV at VCM, the driver -0.52 mV and the comparator +0.27 mV.
+       The switch dummy was shrunk from 20 um to 17.6 um, which leaves a
+       pedestal of about +0.6 mV that cancels the other two.
+     - Trim bench rows offset_untrimmed and offset_untrimmed_mean over 30
+       samples.
+   * - L5
+     - A monitoring sequence (0.25, 0.95, 0.55 V) stopped the simulator at
+       typical in cycle 15 of the seventh conversion, where the comparator
+       fired although no decision was read.
+     - serious
+     - The stop did not come back in four forms of the sequence on the
+       landed design (design notes, section 8). The comparator is now held
+       in reset in every cycle whose decision is not read (idle from the
+       control), which removes the evaluation of the final residue in
+       cycle 14 and the one while the plates swing back in cycle 15.
+     - Row sequence_spread on the adc_sequence bench at every corner.
+   * - L6
+     - Every leaf schematic is a grid of devices joined by labels.
+     - minor
+     - None yet. Drawn schematics of the driver and the comparator wait
+       until the rows of the specification are built.
+     - Nothing yet.
+   * - L7
+     - M6 and its replica M11, and bias MN1 and MN2, had finger widths that
+       cannot be matched in layout.
+     - serious
+     - M6 is 70 fingers of 14.29 um, M11 two of the same, MN1 and MN2 five
+       and twelve fingers of 8 um. The loop at fast_cold and the settle
+       bench at slow_hot were rerun on the schematic with 40 fF on o1
+       before drawing (58.9 degrees, 0.285 mV).
+     - Rows phase_margin and settling on the extracted driver at every
+       corner.
+   * - L8
+     - The start-up fault patched only the device list, which the drawn bias
+       hides, and only nets labelled on metal can be probed in a drawn
+       block.
+     - serious
+     - The start-up fault patches the device list, its schematic and the
+       layout script together. hi, lo and o1 are labelled on metal in the
+       drawn driver.
+     - The faults check of both configurations.
+   * - L9
+     - The model cannot take the top-plate attenuation from the netlist.
+     - serious
+     - Not built yet. The model bench must measure the attenuation and the
+       upper bit weights as top-plate steps at two or three input levels.
+     - Model row model_agreement, once the model exists.
+   * - L10
+     - A mirror copy alone is too easy a load for the drawn bias to start
+       into.
+     - serious
+     - core_startup holds the drawn bias with the drawn driver as its load
+       (CPB included), and a mirror copy only reads the current.
+     - Core row bias_startup at every corner.
