@@ -4,6 +4,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR   := /tmp
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -60,13 +61,15 @@ CROSSINGS := fast_hot_low slow_cold_split slow_hot_fast_passives fast_cold_slow_
 
 .PHONY: crossings overrange trim-step
 
-# Shortest bench of each block at the crossings of the specified ranges
+# Shortest bench of each block at the crossings of the specified ranges,
+# and the whole converter where the phase level shifter is weakest
 crossings: all
 	for corner in $(CROSSINGS); do \
 	    for bench in loop startup settle; do \
 	        signoff sim signoff/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
 	    done; \
 	done
+	signoff sim signoff/crossings.toml adc_ramp --corner slow_cold_split --out build/crossings/slow_cold_split.adc_ramp
 
 # Steps to and from 1.32 V, the absolute maximum input
 overrange: all

@@ -1,12 +1,12 @@
-* adc_ramp.sp   whole converter on 32 conversions of a slow ramp
+* adc_ramp.sp   whole converter on 24 conversions of a slow ramp
 *
 * Conversion n samples when sample falls at 2.05 us + n x 200 ns. The ramp
 * runs from 0.15 V at the first sampling instant to exactly 1.0 V at the
-* 32nd, and holds there.
+* 24th, and holds there.
 
 .param vddh=3.3
 
-vin_ramp vin_source 0 pwl(0 0.15 2050n 0.15 8250n 1.0)
+vin_ramp vin_source 0 pwl(0 0.15 2050n 0.15 6650n 1.0)
 
 .include $ROOT/benches/converter.inc
 .include $ROOT/spice/channel.spice
@@ -18,9 +18,9 @@ vin_ramp vin_source 0 pwl(0 0.15 2050n 0.15 8250n 1.0)
 set num_threads=1
 save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 8400n
+tran 1n 6800n
 
-let conversions = 32
+let conversions = 24
 .include $ROOT/benches/conversion_loop.ctl
 .endc
 .end

@@ -6,6 +6,8 @@
 * vdd, the d_cosim model "control", and includes the analog top, the channel
 * and the kit's standard cells.
 
+.include $ROOT/benches/shunt.inc
+
 * Supplies rise from 0 in 200 ns, so the run starts from a simple operating
 * point and the bias starts as it does on power-up. The bench reference is
 * there from the start, because VCM (4 pF behind 250 kOhm) would take 9 us

@@ -9,6 +9,8 @@
 * track lasts until the bias and driver have settled at 2 us. The bench
 * reference is there from the start.
 
+.include $ROOT/benches/shunt.inc
+
 .param step_low=0.15
 .param step_up=1
 .param track_ns=45
@@ -36,9 +38,10 @@ vbench vbench 0 pwl(0 0 200n {vdd})
 vref_source vref_source 0 1.0
 rref   vref_source vref 10
 
-* The clock starts at 1.9 us, once the supplies and bias are up, to keep
-* the power-up short
-vclk   clk_source 0 pulse(0 {vdd} {152 * period} 100p 100p {period / 2 - 100p} {period})
+* The clock starts two cycles before the first hold, once the supplies and
+* bias are up, because the comparator rests in track and the clocked part
+* of the run costs most of its time
+vclk   clk_source 0 pulse(0 {vdd} {158 * period} 100p 100p {period / 2 - 100p} {period})
 xclk   clk_pin clk_source vbench 0 sg13g2_buf_4
 
 vin_source vin_source 0 pwl(0 {v_start} {step_time} {v_start} {step_time + 1n} {v_final})

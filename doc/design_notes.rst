@@ -285,3 +285,101 @@ the switch charge. At 17.6 um the pedestal at 0.55 V is about +0.6 mV, which
 cancels the other parts (17 um gave -0.11 mV and 15 um -2.49 mV in the same
 deck).
 
+
+7 Converter
+===========
+
+7.1 Monitoring sequence that stopped the simulator
+--------------------------------------------------
+
+A monitoring sequence that moves the input as each track starts (0.25, 0.95
+and 0.55 V, three conversions each, then in turn) was reported to stop at
+typical with "Timestep too small" in cycle 15 of the seventh conversion,
+where the comparator fired although no decision was read. The stop did not
+come back on the landed design (commit 78aea54) in four forms of the sequence
+at typical: input steps of 1 ns at each track start, of 100 ps at the sample
+edge, of 10 ps at the clock edge, and 5 ns before the track, the first over nine
+conversions and the others over twelve. Every form converted, with each level's codes
+within 1 LSB (186, 951 and 514). A run that saved the comparator's nodes
+over the sixth and seventh conversions showed a normal regeneration of 0.7
+to 1.0 ns in every cycle, but also the two evaluations that no one reads:
+cycle 14 decides the final residue (0.1 to 1 mV), and cycle 15 decides with
+up to 0.4 V across its inputs while the bottom plates swing back to the
+sampling code. The control now drives idle, which holds the comparator in
+reset in those cycles and in track, in place of sample at the clock gate.
+
+The same stop then came back on the drawn driver, in the adc_ramp run at
+typical, at 2.657 us in the first decision of conversion 3. It repeated
+exactly, and a run that saved the comparator's nodes showed an ordinary
+regeneration there (318 mV of overdrive, regen_n at 0.83 V and falling), so
+the circuit was sound and the Newton iteration failed. A longer bridge delay
+and a later start of the saved output both let that run through, but more
+Newton iterations per step (itl4 = 40), a larger minimum breakpoint and
+second-order Gear did not. In hold, the top plate and the inner nodes of
+the 1024 array capacitors, each 55 mOhm in series with its plate, form an
+island with no DC path. A shunt of 1 TOhm from every node to ground
+(rshunt) let the run through alone and together with each of those three
+changes, so it is now set in every transient deck where the comparator
+decides with the top plate floating (converter.inc, settle and the trim
+fixture). It moves a held top plate by under 40 nV in a hold. The sequence
+runs in CI as the adc_sequence bench (row sequence_spread).
+
+8 Crossings
+===========
+
+The shortest bench of each block ran once outside CI at the crossings of the
+specified ranges (make crossings, signoff/crossings.toml), on the extracted
+driver and bias with the other blocks as schematics. The loop ran at
+vin = 0.575 V in track, startup with a 1 us ramp, and settle from 0.65 to
+0.15 V with a 45 ns track. The table below gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin (deg)
+     - DC gain (dB)
+     - Start-up (uA)
+     - Settling (mV)
+     - sample_h fall, sample_hb rise (ns)
+   * - ff, 105 C, 1.08/3.00 V, bcs
+     - 62.5
+     - 80.7
+     - 15.5
+     - -0.020
+     - 1.19, 0.41
+   * - ss, -40 C, 1.08/3.60 V, wcs
+     - 66.0
+     - 100.6
+     - 15.5
+     - -0.011
+     - 1.22, 0.65
+   * - ss, 105 C, 1.08/3.00 V, bcs
+     - 66.0
+     - 95.3
+     - 15.4
+     - -0.026
+     - 1.64, 0.66
+   * - ff, -40 C, 1.32/3.60 V, wcs
+     - 62.7
+     - 100.0
+     - 15.8
+     - -0.020
+     - 0.69, 0.24
+
+No block stopped working or missed a row there, so no crossing became a row.
+The phase level shifter, whose pull-down is weakest against its pull-up at
+ss, -40 C and 1.08/3.60 V, switched in 1.22 ns there.
+
+9 Over-range input
+==================
+
+VIN is not clamped, so an input above the range reaches the comparator's
+sg13_lv input gates through the driver and the switch. The settle bench ran
+once at typical with steps between 0.82 and 1.32 V (make overrange), on the
+extracted driver and bias. Stepping up to 1.32 V, the top plate reached
+1.348 V, which is the largest voltage across an sg13_lv gate (the comparator
+input pair, gate to bulk), and its gate-to-source voltage reached 1.319 V.
+Both lie under the 1.5 V rating. Stepping back from 1.32 to 0.82 V, the
+sample 45 ns later was 0.048 mV from the settled one, so the next sample
+recovers fully. The absolute maximum VIN is 1.32 V.

@@ -85,16 +85,19 @@ The first review produced the findings in the table below.
      - A block bench of the level shifter at that crossing, run once outside
        CI while the cell was designed (not kept in the project): current
        ratio 3.26, delays 0.61 ns rising and 1.05 ns falling into 50 fF.
-       The settle and adc_ramp runs at that crossing have not been run yet
-       and stand in the pending list.
+       The settle run at that crossing (make crossings) switched sample_h in
+       1.22 ns and settled to 0.011 mV, and the adc_ramp run there is
+       recorded in the design notes, section 8.
    * - R8
      - An input above the range reaches the comparator's lv gates through
        the driver and the switch.
      - moderate
      - No clamp on the sampling node, because it would add nonlinear
        capacitance and leakage. The absolute maximum VIN is 1.32 V.
-     - The datasheet's absolute maximum table and one settle run to 1.32 V,
-       neither done yet; both stand in the pending list.
+     - One settle run to and from 1.32 V (make overrange, design notes,
+       section 9): at most 1.35 V across an lv gate, and full recovery of
+       the next sample. The README states the absolute maximum, and the
+       datasheet, once written, will carry it in its table.
    * - R9
      - The SAR control runs in Verilator and draws no supply current, so
        the power row misses it.
@@ -181,9 +184,13 @@ model was read with it. The findings are in the table below.
        runs started last.
      - serious
      - The locked rows list the longest benches first. The trim bench
-       starts each decision from a node set and makes 40 decisions a
+       starts each decision from a node set and makes 35 decisions a
        sample instead of 69, and the trim step at -40 and 105 C moved to
-       make trim-step.
+       make trim-step. The extracted driver is simulated with its fingers
+       merged (62 transistors, where Magic writes 492), adc_ramp converts
+       24 points of its ramp instead of 32, the settle clock starts two
+       cycles before the first hold, and the monitoring sequence runs at
+       typical.
      - The README's CPU table of each landing's CI run.
    * - L3
      - The decks included the kit's standard cells from a fixed install
@@ -208,11 +215,15 @@ model was read with it. The findings are in the table below.
        fired although no decision was read.
      - serious
      - The stop did not come back in four forms of the sequence on the
-       landed design (design notes, section 8). The comparator is now held
-       in reset in every cycle whose decision is not read (idle from the
-       control), which removes the evaluation of the final residue in
-       cycle 14 and the one while the plates swing back in cycle 15.
-     - Row sequence_spread on the adc_sequence bench at every corner.
+       landed design, but the same stop came back in the ramp at typical
+       on the drawn driver, in an ordinary regeneration. The top plate and
+       the array's inner nodes have no DC path in hold, and a 1 TOhm shunt
+       on every node (rshunt) in the transient decks where the comparator
+       decides cured it in every form tried (design notes, section 7). The
+       comparator is also held in reset in every cycle whose decision is
+       not read (idle from the control).
+     - Row sequence_spread on the adc_sequence bench at typical, and the adc_ramp,
+       adc_sine, settle and trim runs of every CI run.
    * - L6
      - Every leaf schematic is a grid of devices joined by labels.
      - minor

@@ -2,7 +2,7 @@
 # layout.mk   drawn layouts and their pictures
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 LAYOUT_CELLS := bias driver

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] lib conversions.tcl]
 
 set log [file join $env(SIGNOFF_DIR) run.log]
 if {[catch {
-    set records [conversions::read $log 32 2.05e-6 200e-9]
+    set records [conversions::read $log 24 2.05e-6 200e-9]
     set report [linearity::inl_report [dict get $records inputs] [dict get $records codes] 10 1.0]
 } message]} {
     puts stderr "ramp_post: $message"

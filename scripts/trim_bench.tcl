@@ -108,7 +108,8 @@ proc offset_mv {code guess_mv window_mv steps} {
     return [expr {1e3 * ($trip - $::vcm)}]
 }
 
-# Step between codes 15 and 17 around an untrimmed offset
+# Step between codes 15 and 17 around an untrimmed offset, for the step
+# over temperature
 proc step_mv {untrimmed} {
     set step [expr {$::nominal_step * 1e3}]
     set below [offset_mv [expr {$::mid_code - 1}] [expr {$untrimmed + $step}] 1.0 5]
@@ -144,7 +145,12 @@ set code [trim::search [list decision_at_code $search_input] $code_bits]
 
 set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 7]
 set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * $step_nominal_mv}] 1.5 6]
-set step [step_mv $untrimmed]
+
+# Step from the trimmed code to its neighbour
+set neighbour [expr {$code < (1 << $code_bits) - 1 ? $code + 1 : $code - 1}]
+set shift [expr {$neighbour - $code}]
+set beside [offset_mv $neighbour [expr {$trimmed(27) - $shift * $step_nominal_mv}] 1.0 5]
+set step [expr {($trimmed(27) - $beside) / $shift}]
 
 foreach celsius {-40 105} {
     set_temperature $celsius
