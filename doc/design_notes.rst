@@ -216,7 +216,11 @@ now feeds a NOR latch, so the load does not depend on the stored state.
 The first cut integrated for only about 0.1 ns and gave 0.62 mV rms. A
 97 fF cap_cmim on each integration node and a 6 um tail that limits the
 current lengthened the integration and brought the estimate to 0.18 mV at
-27 C.
+27 C. The noise_comparator bench now takes the .noise of the cell held at
+the midpoint of its integration phase over a bandwidth of 1/(2 Tint), with
+Tint from a transient of the cell at each corner, and gives 123 uV at
+typical and 130 uV at slow_hot. How the first estimate chose its window is
+not recorded.
 
 4.3 Kick that did not return
 ----------------------------

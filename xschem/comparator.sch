@@ -100,11 +100,11 @@ T {M_reset_rn 1u/0.13u: matches M_reset_rp} 2140 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C_integ_p model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l49 lab=integ_p}
 C {lab_pin.sym} 0 630 0 1 {name=l50 lab=vss}
-T {C_integ_p 8u x 8u: 97 fF, integration time for 0.18 mV noise} 40 540 0 0 0.2 0.2 {}
+T {C_integ_p 8u x 8u: 97 fF, integration time for 0.12 mV rms noise at 27 C} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 600 0 0 {name=C_integ_n model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=integ_n}
 C {lab_pin.sym} 420 630 0 1 {name=l52 lab=vss}
-T {C_integ_n 8u x 8u: 97 fF, integration time for 0.18 mV noise} 460 540 0 0 0.2 0.2 {}
+T {C_integ_n 8u x 8u: 97 fF, integration time for 0.12 mV rms noise at 27 C} 460 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 600 0 0 {name=C_kick_p model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 570 0 1 {name=l53 lab=inp}
 C {lab_pin.sym} 840 630 0 1 {name=l54 lab=clk}
