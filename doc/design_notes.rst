@@ -373,7 +373,12 @@ vin = 0.575 V in track, startup with a 1 us ramp, and settle from 0.65 to
 
 No block stopped working or missed a row there, so no crossing became a row.
 The phase level shifter, whose pull-down is weakest against its pull-up at
-ss, -40 C and 1.08/3.60 V, switched in 1.22 ns there.
+ss, -40 C and 1.08/3.60 V, switched in 1.22 ns there, and the whole
+converter on the ramp at that crossing (32 conversions, run before the
+ramp was cut to 24) had an INL of 0.61 LSB, a gain error of 6.1% and an
+offset of -86 LSB, read with the project's linearity library from the run's
+log. Its first run there, before the shunt of section 7.1, had stopped with
+"Timestep too small" at 4.059 us.
 
 9 Over-range input
 ==================
@@ -387,3 +392,46 @@ input pair, gate to bulk), and its gate-to-source voltage reached 1.319 V.
 Both lie under the 1.5 V rating. Stepping back from 1.32 to 0.82 V, the
 sample 45 ns later was 0.048 mV from the settled one, so the next sample
 recovers fully. The absolute maximum VIN is 1.32 V.
+
+10 Trim over temperature
+========================
+
+The trim step at -40, 27 and 105 C is judged by no row, so it runs outside
+CI (make trim-step, 30 mismatch samples at typical, extracted driver and
+bias). Each sample bisects its untrimmed offset at code 16 and the offsets
+at codes 15 and 17 at each temperature. The table below gives the spread
+over the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -40 C
+     - 27 C
+     - 105 C
+   * - untrimmed offset, mean (mV)
+     - -0.85
+     - -0.69
+     - -0.51
+   * - untrimmed offset, sigma (mV)
+     - 4.60
+     - 4.72
+     - 4.80
+   * - untrimmed offset, range (mV)
+     - -10.5 to 11.0
+     - -10.3 to 10.9
+     - -10.0 to 10.7
+   * - step, mean (mV)
+     - 1.62
+     - 1.65
+     - 1.70
+   * - step, range (mV)
+     - 1.09 to 2.05
+     - 1.16 to 2.04
+     - 1.26 to 2.05
+
+The step of each sample grows by 5% on average from -40 to 105 C (at most
+15%), and the untrimmed offset of each sample moves by -1.0 to +1.3 mV over
+that span. The steps of single samples spread well beyond 1.5 to 1.7 mV,
+because each step is the difference of two mismatched auxiliary pairs; the
+largest, 2.05 mV, leaves up to 1.02 mV after the search.

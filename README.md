@@ -12,7 +12,10 @@ input range is 0.15 to 1.0 V.
 ## 1 Block diagram
 
 The signal path is shown below. Sampling is on the CDAC top plate, and the
-comparator compares the top plate with VCM = 0.55 VREF.
+comparator compares the top plate with VCM = 0.55 VREF. The comparator is
+clocked only in the ten decision cycles of each conversion (idle from the
+control holds it in reset otherwise). The driver, with its trim, and the
+bias are drawn, and every bench simulates their extracted netlists.
 
 ```
           VDDH (sg13_hv)                              VDD (sg13_lv)
@@ -30,7 +33,7 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
              VREF --+--------------+-------+-----------------+
                     |  cdac        | top plate      vcm      |
                     |  1024 Cu     +------> comparator <-----+ (9:11 rppd divider)
-                    |  bit[9:0] <------+        | NOR(CLK, sample)
+                    |  bit[9:0] <------+        | NOR(CLK, idle)
                     +--------------+   |        v dec
                                     +---------------------------+
                            CLK ---->| sar_ctrl (SystemVerilog)  |--> DOUT[9:0], VALID
@@ -38,62 +41,73 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
                                     +---------------------------+
 ```
 
-## 2 Results
+@@RESULTS@@
 
-The table below gives each row of the specification with its worst value
-over the corners and points that the row names. The figures come from one
-`.ci/run` on a clean clone of this repository on 2026-12-25 (`signoff run
-signoff/rivet.toml`, verdict SIGNOFF OPEN) and are all simulated on the
-schematic, that is xschem netlists with junction areas and estimated wire
-loads. None comes from the model, which does not exist yet, or from an
-extracted layout, since nothing is drawn yet.
+## 3 Absolute maximum ratings
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| settling | within +-0.5 mV | 0.288 mV | slow_hot, 0.65 to 0.15 V |
-| settling_10msps (stretch) | within +-0.5 mV | 11.8 mV, missed | slow_hot, 0.15 to 0.65 V |
-| phase_margin | at least 55 deg | 59.0 deg | fast_cold, track, 0.575 V |
-| dc_gain | at least 66 dB | 88.4 dB | slow_hot, track, 0.15 V |
-| startup | at least 5 uA | 11.8 uA | slow_hot, 1 us ramp |
-| offset_trimmed | within +-1.2 mV | -0.89 mV | typical, 30 samples |
-| offset_untrimmed (reported) | none | -13.2 to +10.3 mV | typical, 30 samples |
-| offset_drift | at most 3.5 mV | 1.56 mV | typical, 30 samples |
-| conversion_sine | at least 54 dB | 58.1 dB | typical |
-| conversion_ramp | at most 2 LSB | 1.14 LSB | typical |
-| power | at most 3.5 mW | 2.18 mW | typical |
-| track_quiet (own row) | at most 1 mV | 0.61 mV | fast_cold, 0.5 to 1.0 V |
-| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model is not built |
-| logic_bench, logic_reset, flow rows | see the limits | not measured | not built |
+VIN is not clamped, because a clamp on the sampling node would add
+nonlinear capacitance and leakage. The absolute maximum VIN is 1.32 V. A
+settle run at typical that stepped the input to 1.32 V and back (make
+overrange, extracted driver and bias) put at most 1.35 V across an sg13_lv
+gate (the comparator's input pair, gate to bulk), under its 1.5 V rating,
+and the sample after the step back to 0.82 V was 0.048 mV from its settled
+value.
 
-The power splits into 2.08 mW from VDDH (driver, bias, level shifters),
-0.04 mW from VDD for the analog side (comparator, array drivers, interface
-cells) and 0.06 mW for the synthesized control on kit cells over two
-conversions. The ramp puts the transfer at 6.2 to 7.4% gain error and an
-offset of -84 to -90 LSB (input referred, at VIN = 0) over the corners, from the top-plate attenuation
-and VCM = 0.55 VREF. The driver's trim step, measured per sample through the
-channel, lies between 1.07 and 1.94 mV at 27 C.
+## 4 Layout
 
-## 3 Set-up and use
+The driver with its trim pairs, divider and decoupling, and the bias, are
+drawn by short Magic Tcl scripts (`layout/driver.tcl`, `layout/bias.tcl`)
+that place the kit's own device generators and wire them. Both pass the
+kit's DRC and match their schematics in signoff's LVS, and both are
+extracted with capacitance only. Magic writes every finger as a device of
+its own, so `make extracted` merges parallel fingers into whole devices
+(`scripts/merge_fingers.tcl`, which keeps every extracted capacitor) before
+the benches simulate them. A script of the project's own
+(`scripts/layout_rules.py`) measures LU.b and the wide-metal spacing on
+both GDS files. The pictures below are written by `make layout-png`.
+
+| Block | Area | Picture |
+|---|---|---|
+| driver | 230.0 x 135.9 um (31215 um2) | `doc/driver_layout.png` |
+| bias | 75.5 x 63.9 um (4818 um2) | `doc/bias_layout.png` |
+
+![driver](doc/driver_layout.png)
+
+![bias](doc/bias_layout.png)
+
+## 5 Set-up and use
 
 The macro needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice with XSPICE and OSDI, xschem, Verilator, Yosys, Tcl with tcllib, and
-`signoff`, the project's sign-off tool. Only a `signoff run` whose last line
-reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
-item is listed in `signoff/pending`.
+ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Yosys, Tcl with
+tcllib, a Python with KLayout's module (`$PYTHON_EXE`, default
+`/opt/eda/bin/python3`), and `signoff`, the project's sign-off tool. Only a
+`signoff run` whose last line reads `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The build uses `signoff extract` to take the drawn blocks' netlists from
+Magic.
 
 The two commands below do all the set-up themselves (netlists from xschem,
-the Verilator library for d_cosim, the synthesized control on kit cells).
+the GDS from the layout scripts and their merged extraction, the Verilator
+library for d_cosim, the synthesized control on kit cells).
 
 | Command | What it does |
 |---|---|
 | `make conversion` | builds everything and runs the whole converter on a slow ramp at the typical corner (`signoff sim signoff/rivet.toml adc_ramp --corner typical`) |
 | `make test` | builds everything and runs the tcltest suite |
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it
-installs the packages, runs `make test`, runs `signoff run
-signoff/rivet.toml` and prints `signoff/pending`.
+`make signoff` runs the whole sign-off of the macro, and `.ci/run` does what
+CI does: it installs the packages, runs `make test`, runs `signoff run` on
+`signoff/rivet.toml` (the macro, kind models) and `signoff/core.toml` (the
+drawn driver and bias, kind analog), and prints `signoff/pending`. Three
+targets run outside CI, and the design notes record their results.
 
-## 4 Sources
+| Target | What it does |
+|---|---|
+| `make crossings` | the shortest bench of each block at the crossings of the specified ranges (`signoff/crossings.toml`), and the ramp at ss, -40 C, 1.08/3.60 V |
+| `make overrange` | the settle bench with steps to and from 1.32 V |
+| `make trim-step` | the trim step at -40, 27 and 105 C over the 30 mismatch samples |
+
+## 6 Sources
 
 The sources are laid out as follows.
 
@@ -101,34 +115,21 @@ The sources are laid out as follows.
 |---|---|
 | `xschem/` | leaf cells: a device list (`*.cell`) per cell and the schematic that `gen_schematic.tcl` writes from it |
 | `spice/` | hand-written upper levels: `channel.spice`, `rivet_analog.spice` |
+| `layout/` | Magic Tcl scripts of the drawn blocks and the EXTBlock step for rppd |
 | `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
 | `benches/` | ngspice decks and the fixtures that command benches include |
-| `scripts/` | command benches, post scripts and the Tcl measurement library |
-| `tests/` | tcltest suite, its cases and the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review findings and design notes |
+| `scripts/` | command benches, post scripts, the finger merge, the layout rule script and the Tcl measurement library |
+| `tests/` | tcltest suite, its cases, the GDS case generator and the planted faults |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review findings, design notes and the layout pictures |
 
-## 5 Bench CPU time
+@@CPU@@
 
-The table below gives the time of one run of each bench in that CI run,
-each run on one thread with all 8 cores busy.
-
-| Bench | Runs | Time of one run |
-|---|---|---|
-| loop | 24 | 4 to 9 s |
-| startup | 8 | 9 to 10 s |
-| settle | 32 | 53 to 64 s |
-| trim | 30 | 250 to 292 s |
-| adc_ramp | 4 | 12.5 to 13.7 min |
-| adc_sine | 1 | 24 min (the converter; the control on kit cells runs alongside in about 6 min) |
-
-The whole sign-off took 40 minutes on 8 cores, of which the trim samples and
-the adc_sine run make most.
-
-## 6 Open items
+## 8 Open items
 
 What is not met or not built yet stands in `signoff/pending`, one row each
-with its reason, and CI prints that list after the sign-off. The design
-notes (`doc/design_notes.rst`) keep each design failure met so far with its
-cause and fix, and `doc/design_review.rst` keeps the findings of the design
-reviews with the run that covers each.
+with its reason, and CI prints that list after the sign-off. The model, the
+logic's bench, reset test and flow, their faults and the datasheet are not
+built yet. The design notes (`doc/design_notes.rst`) keep each design
+failure met so far with its cause and fix, and `doc/design_review.rst`
+keeps the findings of the design reviews with the run that covers each.
