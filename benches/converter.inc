@@ -6,7 +6,7 @@
 * vdd, the d_cosim model "control", and includes the analog top, the channel
 * and the kit's standard cells.
 
-.include $ROOT/benches/shunt.inc
+.include $ROOT/benches/solver.inc
 
 * Supplies rise from 0 in 200 ns, so the run starts from a simple operating
 * point and the bias starts as it does on power-up. The bench reference is

@@ -9,7 +9,7 @@
 * track lasts until the bias and driver have settled at 2 us. The bench
 * reference is there from the start.
 
-.include $ROOT/benches/shunt.inc
+.include $ROOT/benches/solver.inc
 
 .param step_low=0.15
 .param step_up=1

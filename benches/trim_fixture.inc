@@ -6,8 +6,6 @@
 * the clock falls at 6.25 ns so that the comparator decides, and the
 * decision is read at 12 ns, before the next rising edge.
 
-.include $ROOT/benches/shunt.inc
-
 vvddh  vddh   0 {vddh}
 vvdd   vdd    0 {vdd}
 vbench vbench 0 {vdd}

@@ -312,21 +312,29 @@ up to 0.4 V across its inputs while the bottom plates swing back to the
 sampling code. The control now drives idle, which holds the comparator in
 reset in those cycles and in track, in place of sample at the clock gate.
 
-The same stop then came back on the drawn driver, in the adc_ramp run at
-typical, at 2.657 us in the first decision of conversion 3. It repeated
-exactly, and a run that saved the comparator's nodes showed an ordinary
-regeneration there (318 mV of overdrive, regen_n at 0.83 V and falling), so
-the circuit was sound and the Newton iteration failed. A longer bridge delay
-and a later start of the saved output both let that run through, but more
-Newton iterations per step (itl4 = 40), a larger minimum breakpoint and
-second-order Gear did not. In hold, the top plate and the inner nodes of
-the 1024 array capacitors, each 55 mOhm in series with its plate, form an
-island with no DC path. A shunt of 1 TOhm from every node to ground
-(rshunt) let the run through alone and together with each of those three
-changes, so it is now set in every transient deck where the comparator
-decides with the top plate floating (converter.inc, settle and the trim
-fixture). It moves a held top plate by under 40 nV in a hold. The sequence
-runs in CI as the adc_sequence bench (row sequence_spread).
+The same stop then came back on the drawn driver, in adc_ramp runs at
+typical (2.657 us, the first decision of conversion 3), at the ramp crossing
+ss, -40 C, 1.08/3.60 V (4.059 us) and at slow_cold in a whole CI run
+(5.909 us). Each repeated exactly, and runs that saved the comparator's
+nodes showed an ordinary regeneration there (318 mV of overdrive at typical,
+regen_p at 0.57 V and falling at slow_cold), with nothing digital switching.
+The step fell to an eighth of the smallest allowed (1.25e-21 s), so the
+Newton iteration failed at every cut and no node was blamed. More
+iterations per step (itl4 = 40), a larger minimum breakpoint and
+second-order Gear changed nothing. A 1 TOhm shunt on every node, a longer
+bridge delay on dec_d, and even another stop time or save list each let one
+run through and made another fail, so they only moved the step history.
+The array puts 1024 kit capacitors, each with 55 mOhm in series, on the top
+plate, which gives a badly scaled matrix. With KLU in place of ngspice's
+default sparse solver the three stops that were kept for repeating (the
+typical ramp, the slow_cold ramp of the CI run, and a slow_cold variant with
+a 100 ps bridge delay) all ran through, the slow_cold ramp with 0.63 LSB in
+line with the other corners, and each run was faster. KLU is now set in the converter decks and the settle bench
+(benches/solver.inc, included by converter.inc and settle). The noise decks
+keep the default solver, because KLU breaks .noise, and so does the trim
+fixture, because KLU cannot take the node set that starts each decision.
+Each trim decision is a separate 12.5 ns run, and none has stopped. The sequence runs in CI as the adc_sequence bench (row
+sequence_spread).
 
 8 Crossings
 ===========
@@ -377,8 +385,8 @@ ss, -40 C and 1.08/3.60 V, switched in 1.22 ns there, and the whole
 converter on the ramp at that crossing (32 conversions, run before the
 ramp was cut to 24) had an INL of 0.61 LSB, a gain error of 6.1% and an
 offset of -86 LSB, read with the project's linearity library from the run's
-log. Its first run there, before the shunt of section 7.1, had stopped with
-"Timestep too small" at 4.059 us.
+log. That run used the default solver with a shunt that was later dropped
+(section 7.1), and an earlier run there had stopped at 4.059 us.
 
 9 Over-range input
 ==================

@@ -215,13 +215,13 @@ model was read with it. The findings are in the table below.
        fired although no decision was read.
      - serious
      - The stop did not come back in four forms of the sequence on the
-       landed design, but the same stop came back in the ramp at typical
-       on the drawn driver, in an ordinary regeneration. The top plate and
-       the array's inner nodes have no DC path in hold, and a 1 TOhm shunt
-       on every node (rshunt) in the transient decks where the comparator
-       decides cured it in every form tried (design notes, section 7). The
-       comparator is also held in reset in every cycle whose decision is
-       not read (idle from the control).
+       landed design, but the same stop came back in ramp runs at typical
+       and slow_cold on the drawn driver, each in an ordinary regeneration.
+       ngspice's default sparse solver failed on the badly scaled matrix of
+       the array (1024 capacitors with 55 mOhm in series), and KLU ran all
+       three through, so the converter decks and the settle bench use KLU
+       (design notes, section 7). The comparator is also held in reset in
+       every cycle whose decision is not read (idle from the control).
      - Row sequence_spread on the adc_sequence bench at typical, and the adc_ramp,
        adc_sine, settle and trim runs of every CI run.
    * - L6
