@@ -101,11 +101,11 @@ CDAC mismatch, settling residue and distortion 110 uV, which totals 396 uV
 (57.0 dB) at the limits. The noise_driver bench now takes the noise as the
 charge that flows through the switch over the array capacitance, because
 the bottom-plate drivers move the plates with the top in track and that part
-is not kept once the plates are driven again. On the extracted driver it
-gives 145 uV at slow_hot and 105 to 130 uV at the other corners, and the
-estimate reaches 58.0 dB at slow_hot with the comparator's .noise estimate
-(runs of the noise benches at each corner, extracted driver and bias,
-schematic switch, array and comparator).
+is not kept once the plates are driven again. In the CI run of commit
+936aa27 (extracted driver and bias, schematic switch, array and comparator)
+it gave 146 uV at slow_hot and 104 to 130 uV at the other corners, and the
+budget estimates 58.0 dB at slow_hot with the comparator's .noise estimate
+of 130 uV.
 
 2.7 Operating point from a zero start
 -------------------------------------
@@ -137,7 +137,9 @@ by two short Metal3 straps, puts M7 under M6 so that one drop carries out to
 M7 and Cc, narrows and spaces the strip buses in the 2 um rows, and keeps
 spines for static nets only. The fold nodes came down to 107 and 126 fF,
 tail to 200 fF, out to 153 fF and o1 to 157 fF, of which about 112 fF lies
-in M6's own generator cells. The margin at fast_cold is 56.1 degrees.
+in M6's own generator cells. The margin at fast_cold was 56.1 degrees on
+that extraction, and 56.4 degrees in the CI run of commit 936aa27 with the
+fingers merged.
 Scaling the extracted capacitances one group at a time showed the mirror
 nodes (za, ya, xa, xb) and then o1 and the fold nodes to be worth the most
 per fF, and that most of what is left sits inside the devices.

@@ -41,7 +41,53 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
                                     +---------------------------+
 ```
 
-@@RESULTS@@
+## 2 Results
+
+The table below gives each row of the specification, and the rows of the
+project's own, with its worst value over the corners and points that the row
+names. The figures come from one `.ci/run` on a clean clone of commit
+936aa27 on 2026-12-25 (`signoff run signoff/rivet.toml`, verdict SIGNOFF
+OPEN, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS). The driver
+and the bias are simulated from their extracted layouts (capacitance only,
+parallel fingers merged), and the switch, CDAC, comparator and level
+shifters from their schematics with junction areas and estimated wire
+loads. The noise figures are estimates from .noise. None comes from the
+model, which does not exist yet.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| settling | within +-0.5 mV | 0.321 mV | slow_hot, 0.65 to 0.15 V |
+| settling_10msps (stretch) | within +-0.5 mV | 14.5 mV, missed | slow_hot, 0.65 to 0.15 V |
+| phase_margin | at least 55 deg | 56.4 deg | fast_cold, track, 0.575 V |
+| dc_gain | at least 66 dB | 88.6 dB | slow_hot, track, 0.15 V |
+| startup | at least 5 uA | 11.1 uA | slow_hot, 1 us ramp |
+| offset_trimmed | within +-1.2 mV | -0.84 mV (-0.84 to +0.80) | typical, 30 samples |
+| offset_untrimmed (reported) | none | -10.3 to +10.8 mV, mean -0.69 mV | typical, 30 samples |
+| offset_drift | at most 3.5 mV | 1.09 mV | typical, 30 samples |
+| conversion_sine | at least 54 dB | 57.9 dB | typical |
+| conversion_ramp | at most 2 LSB | 0.91 LSB | fast_cold |
+| power | at most 3.5 mW | 2.02 mW | typical |
+| driver_gain (core) | at least 66 dB | 88.6 dB | slow_hot, 0.15 V |
+| bias_startup (core) | at least 5 uA | 11.1 uA | slow_hot, 1 us ramp |
+| sequence_spread (own) | at most 1 LSB | 0 LSB | typical |
+| track_quiet (own) | at most 1 mV | 0.60 mV | fast_cold, 0.5 to 1.0 V |
+| driver_noise (own) | at most 160 uV | 146 uV | slow_hot, 0.575 V |
+| comparator_noise (own) | at most 210 uV | 130 uV | slow_hot |
+| noise_band, resistor_noise (own) | at most 1 %, 0.95 to 1.05 | 0.19 %, 1.0009 | fast_cold |
+| latchup_reach, wide_metal_space (own, core) | 0 | 0, 0 | drawn GDS |
+| trim_step (own, reported) | none | 1.38 to 2.32 mV | typical, 30 samples |
+| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model is not built |
+| logic_bench, logic_reset, flow rows | see the limits | not measured | not built |
+
+The power splits into 1.92 mW from VDDH (driver, bias, level shifters),
+0.03 mW from VDD for the analog side (comparator, array drivers, interface
+cells) and 0.07 mW for the synthesized control on kit cells over two
+conversions. The ramp puts the transfer at 6.1 to 7.4% gain error and an
+offset of -85 to -94 LSB (input referred, at VIN = 0) over the corners,
+from the top-plate attenuation and VCM = 0.55 VREF. With the driver's
+146 uV, the comparator's 130 uV, the VCM divider's 34 uV, kT/C of 36 uV,
+quantization at the input-referred LSB (268 uV) and 110 uV for CDAC
+mismatch and distortion, the noise budget estimates 58.0 dB at slow_hot.
 
 ## 3 Absolute maximum ratings
 
@@ -123,13 +169,38 @@ The sources are laid out as follows.
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review findings, design notes and the layout pictures |
 
-@@CPU@@
+## 7 Bench CPU time
+
+The table below gives the time of the runs of each bench in that CI run,
+taken from the file times of each run's folder, so each time runs from the
+run's start to its end and includes any wait for a core. Each run uses one
+thread, with all 8 cores busy.
+
+| Bench | Runs | Time of one run | Sum over the runs |
+|---|---|---|---|
+| trim | 30 | 108 to 255 s | 74.9 min |
+| adc_ramp | 4 | 12.4 to 13.9 min | 52.0 min |
+| settle | 32 | 45 to 71 s | 31.8 min |
+| adc_sine | 1 | 27.1 min (the converter; the control on kit cells runs alongside) | 27.1 min |
+| adc_sequence | 1 | 3.1 min | 3.1 min |
+| loop | 24 | 2 to 12 s | 2.2 min |
+| noise_driver, noise_comparator | 20 | 1 to 23 s | 2.1 min |
+| startup | 8 | 10 to 13 s | 1.6 min |
+| core_gain, core_startup, layout_rules | 21 | 1 to 10 s | 1.3 min |
+| total of the runs | | | 196 min |
+
+`.ci/run` took 28.3 minutes on 8 cores and 169 CPU-minutes in all (its own
+`time`), which includes the adc_sine control run, the builds, the tests
+and the start-up and layout faults. That is over the 160 CPU-minutes that
+CI may use. The complete run before it, with the same benches but the
+default solver in the converter decks, took 22 minutes and 142 CPU-minutes.
+The trim samples and the adc_ramp runs make most of the time.
 
 ## 8 Open items
 
 What is not met or not built yet stands in `signoff/pending`, one row each
 with its reason, and CI prints that list after the sign-off. The model, the
 logic's bench, reset test and flow, their faults and the datasheet are not
-built yet. The design notes (`doc/design_notes.rst`) keep each design
+built yet, and the last CI run was over its CPU budget (section 7). The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
