@@ -14,14 +14,15 @@ source [file join $root scripts lib runs.tcl]
 # With the argument "step" the bench measures the trim step at -40, 27 and
 # 105 C instead, which no row judges.
 
-set mode         [expr {[llength $argv] ? [lindex $argv 0] : "search"}]
-set vcm          0.55
-set nominal_step 1.6e-3
-set code_bits    5
-set mid_code     16
-set decision_at  12e-9
-set vdd          $env(SIGNOFF_VDD)
-set vddh         $env(SIGNOFF_VDDH)
+set mode            [expr {[llength $argv] ? [lindex $argv 0] : "search"}]
+set vcm             0.55
+set nominal_step    1.6e-3
+set step_nominal_mv [expr {$nominal_step * 1e3}]
+set code_bits       5
+set mid_code        16
+set decision_at     12e-9
+set vdd             $env(SIGNOFF_VDD)
+set vddh            $env(SIGNOFF_VDDH)
 
 if {$mode ni {search step}} {
     error "trim: unknown mode '$mode', expected search or step"
@@ -111,9 +112,8 @@ proc offset_mv {code guess_mv window_mv steps} {
 # Step between codes 15 and 17 around an untrimmed offset, for the step
 # over temperature
 proc step_mv {untrimmed} {
-    set step [expr {$::nominal_step * 1e3}]
-    set below [offset_mv [expr {$::mid_code - 1}] [expr {$untrimmed + $step}] 1.0 5]
-    set above [offset_mv [expr {$::mid_code + 1}] [expr {$untrimmed - $step}] 1.0 5]
+    set below [offset_mv [expr {$::mid_code - 1}] [expr {$untrimmed + $::step_nominal_mv}] 1.0 5]
+    set above [offset_mv [expr {$::mid_code + 1}] [expr {$untrimmed - $::step_nominal_mv}] 1.0 5]
     return [expr {($below - $above) / 2.0}]
 }
 
@@ -140,7 +140,6 @@ if {$mode eq "step"} {
 
 set_temperature 27
 set search_input [expr {$vcm + $nominal_step / 2.0}]
-set step_nominal_mv [expr {$nominal_step * 1e3}]
 set code [trim::search [list decision_at_code $search_input] $code_bits]
 
 set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 7]
