@@ -31,9 +31,17 @@ if {$mode ni {search step}} {
 # ----------------------------------------------------------------------------
 # Deck, started from a node set
 # ----------------------------------------------------------------------------
-# An operating point from scratch takes about 900 Newton iterations here.
-# One is solved per sample and written out as a node set, so that each
-# decision's operating point takes about 15.
+# An operating point from scratch takes about 1000 Newton iterations here,
+# through gmin stepping. One is solved per sample and written out as a node
+# set, so that each decision's operating point takes 15 to 75. The set
+# leaves out the inner nodes of the array's unit capacitors, which follow
+# their plates through 55 mOhm, and the nodes that follow the trim code,
+# which a node set would hold at the seed's code.
+
+set leave_out {
+    {xdut.xchannel.xdac.xcb*} {xdut.xchannel.xdac.xcdummy.*}
+    {trim[0-4]} {xdut.xbuf_trim*} {xdut.xchannel.trim_h*} {xdut.xchannel.xls_trim*}
+}
 
 set body [list \
     [runs::include benches/trim_fixture.inc] \
@@ -52,7 +60,7 @@ ngspice::command $spice "wrnodev $nodes_file"
 ngspice::stop $spice
 
 set nodeset_file [file join $env(SIGNOFF_DIR) trim_nodes.nodeset]
-runs::write $nodeset_file [runs::nodeset [runs::contents $nodes_file]]
+runs::write $nodeset_file [runs::nodeset [runs::contents $nodes_file] $leave_out]
 set deck_file [file join $env(SIGNOFF_DIR) trim.sp]
 runs::write $deck_file [runs::deck $title $vdd $vddh [concat $body [list ".include $nodeset_file"]]]
 

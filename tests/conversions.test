@@ -71,6 +71,15 @@ test nodeset-good {node voltages become a node set and branch currents are left 
     runs::nodeset "* Intermediate Transient Solution\n.ic v(vddh) = 3.3\n.ic v(xdut.xchannel.top) = 0.5472\n.ic v(vvddh#branch) = -0.0012\n"
 } -result ".nodeset v(vddh)=3.3\n.nodeset v(xdut.xchannel.top)=0.5472"
 
+test nodeset-leave-out {nodes matching a pattern are left out, others kept} -body {
+    runs::nodeset ".ic v(xdut.xchannel.xdac.xcb9\[3\].1) = 0.548\n.ic v(xdut.xchannel.trim_h\[2\]) = 3.3\n.ic v(xdut.xchannel.top) = 0.5472\n.ic v(trim3) = 0\n" \
+        {{*.xdac.xcb*} {*.trim_h\[*} {trim[0-4]}}
+} -result ".nodeset v(xdut.xchannel.top)=0.5472"
+
+test nodeset-leave-out-all {a node set with every node left out fails} -body {
+    runs::nodeset ".ic v(trim3) = 0\n" {trim*}
+} -returnCodes error -match glob -result {*no node voltages*}
+
 test nodeset-garbled {a node voltage that is no number fails} -body {
     runs::nodeset ".ic v(vddh) = 3.3\n.ic v(top) = nan\n"
 } -returnCodes error -match glob -result {*unreadable node voltage line*top*}

@@ -51,8 +51,12 @@ proc runs::contents {path} {
 }
 
 # Node set lines from the .ic lines that wrnodev writes. Branch currents
-# are left out, because a node set takes node voltages only.
-proc runs::nodeset {text} {
+# are left out, because a node set takes node voltages only, and so are the
+# nodes that match a glob pattern of leave_out. Each entry slows every
+# Newton iteration of an operating point, and an entry that holds a node
+# away from its new level (a trim bit that has changed) sends the solution
+# into gmin stepping.
+proc runs::nodeset {text {leave_out {}}} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set lines {}
     foreach line [split $text \n] {
@@ -63,6 +67,16 @@ proc runs::nodeset {text} {
             error "runs: unreadable node voltage line '$line'"
         }
         if {[string match {*#branch} $node]} {
+            continue
+        }
+        set kept 1
+        foreach pattern $leave_out {
+            if {[string match $pattern $node]} {
+                set kept 0
+                break
+            }
+        }
+        if {!$kept} {
             continue
         }
         lappend lines ".nodeset v($node)=$value"
