@@ -6,7 +6,10 @@ namespace eval spectrum {
     namespace export power sndr_db
 }
 
-# Power in each bin of a real record by radix-2 FFT
+package require math::fourier
+
+# Power in each bin of a real record, from DC to half the rate. math::fourier
+# takes the FFT for a power-of-two length, which the record must have.
 proc spectrum::power {samples} {
     set count [llength $samples]
     if {$count < 8 || ($count & ($count - 1)) != 0} {
@@ -18,50 +21,11 @@ proc spectrum::power {samples} {
         }
     }
 
-    # Bit-reversed order
-    set bits 0
-    while {(1 << $bits) < $count} {
-        incr bits
-    }
-    set re [lrepeat $count 0.0]
-    set im [lrepeat $count 0.0]
-    for {set index 0} {$index < $count} {incr index} {
-        set reversed 0
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            if {$index & (1 << $bit)} {
-                set reversed [expr {$reversed | (1 << ($bits - 1 - $bit))}]
-            }
-        }
-        lset re $reversed [expr {double([lindex $samples $index])}]
-    }
-
-    # Butterflies
-    set pi [expr {acos(-1.0)}]
-    for {set size 2} {$size <= $count} {incr size $size} {
-        set half [expr {$size / 2}]
-        for {set k 0} {$k < $half} {incr k} {
-            set angle [expr {-2.0 * $pi * $k / $size}]
-            set wr [expr {cos($angle)}]
-            set wi [expr {sin($angle)}]
-            for {set start $k} {$start < $count} {incr start $size} {
-                set partner [expr {$start + $half}]
-                set pr [lindex $re $partner]
-                set pim [lindex $im $partner]
-                set tr [expr {$wr * $pr - $wi * $pim}]
-                set ti [expr {$wr * $pim + $wi * $pr}]
-                set ar [lindex $re $start]
-                set ai [lindex $im $start]
-                lset re $partner [expr {$ar - $tr}]
-                lset im $partner [expr {$ai - $ti}]
-                lset re $start [expr {$ar + $tr}]
-                lset im $start [expr {$ai + $ti}]
-            }
-        }
-    }
-
+    set amplitudes [math::fourier::dft $samples]
     set result {}
-    for {set bin 0} {$bin <= $count / 2} {incr bin} {
-        lappend result [expr {[lindex $re $bin] ** 2 + [lindex $im $bin] ** 2}]
+    foreach amplitude [lrange $amplitudes 0 [expr {$count / 2}]] {
+        lassign $amplitude re im
+        lappend result [expr {$re * $re + $im * $im}]
     }
     return $result
 }
