@@ -72,5 +72,8 @@ let unity_gain_mhz = crossover / 1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "dc_gain_db = $&dc_gain_db"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+
+* Curves for the datasheet
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 .end

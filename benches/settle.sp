@@ -13,6 +13,7 @@
 
 .param step_low=0.15
 .param step_up=1
+.param step_size=0.5
 .param track_ns=45
 .param vddh=3.3
 
@@ -26,8 +27,8 @@
 .param second_track = {170 * period}
 .param second_read = {200 * period}
 .param read_delay  = 4n
-.param v_start={step_low + 0.5 * (1 - step_up)}
-.param v_final={step_up * 0.5 + step_low}
+.param v_start={step_low + step_size * (1 - step_up)}
+.param v_final={step_low + step_size * step_up}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock and input
@@ -109,5 +110,8 @@ echo "shifter_fall_ns = $&shifter_fall_ns"
 echo "shifter_rise_ns = $&shifter_rise_ns"
 echo "top_max_v = $&top_max"
 echo "input_gate_max_v = $&input_gate_max"
+
+* Waveform for the datasheet
+wrdata settle_top.txt v(xdut.xchannel.top)
 .endc
 .end
