@@ -445,3 +445,41 @@ The step of each sample grows by 5% on average from -40 to 105 C (at most
 that span. The steps of single samples spread well beyond 1.5 to 1.7 mV,
 because each step is the difference of two mismatched auxiliary pairs; the
 largest, 2.05 mV, leaves up to 1.02 mV after the search.
+
+11 Bench time
+=============
+
+11.1 Trim decisions in gmin stepping
+------------------------------------
+
+Each trim decision starts from a node set that one operating point per
+sample writes. The set held every node, the 1086 inner nodes of the array's
+unit capacitors among them, and the nodes that follow the trim code, at
+their values for code 16. At any other code those nodes were held away from
+their new levels, and 28 of the 35 operating points of a sample went through
+gmin stepping (about 1000 Newton iterations). Each node set entry also slows
+every Newton iteration (31 ms an iteration with the whole set against 1.2 ms
+without one). The set now leaves out the inner capacitor nodes, which follow
+their plates through 55 mOhm, and the trim-code nodes, so each operating
+point takes 75 iterations without gmin stepping. Two samples at typical
+(signoff sim, seeds 1 and 2) took 167 CPU-seconds against 208 before, with
+the same codes and offsets, except that the 105 C offset of sample 1 ended
+one bisection step (0.078 mV) lower.
+
+11.2 Bias still settling in the settle bench
+--------------------------------------------
+
+A start from the operating point with the supplies up was tried in place of
+the 2 us power-up of the settle and converter decks, to save its time. The
+whole converter's operating point failed at typical (the co-simulated
+control left its nodes undefined), and the settle bench's failed at -40 C at
+some inputs with KLU, with or without node sets on the bias and the trim
+divider, so the power-up stays. The runs showed that the bias is still
+settling when the settle bench takes its first sample at slow_hot (nbias at
+0.802 V at 1.9 us, 0.807 V at 2.05 us and 0.810 V at 2.49 us). The settling
+error at slow_hot, 0.15 V falling step, was 0.3207 mV with the 2 us power-up
+and 0.2998 mV with the first sample moved to 5 us, and 0.2998 mV from the
+operating point where that converged. The bench figure therefore carries up
+to about 0.03 mV from the power-up, in either direction depending on the
+step. A larger step limit in the power-up (20 ns) saved 15% of the run but
+moved the figures by up to 0.03 mV, so it was not kept.
