@@ -27,8 +27,9 @@
 .param second_track = {170 * period}
 .param second_read = {200 * period}
 .param read_delay  = 4n
-.param v_start={step_low + step_size * (1 - step_up)}
-.param v_final={step_low + step_size * step_up}
+.param fall={step_size * (1 - step_up)}
+.param v_start={step_low + fall}
+.param v_final={step_up * step_size + step_low}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference, clock and input
