@@ -144,19 +144,21 @@ if {$mode eq "step"} {
 # Tester's steps
 # ----------------------------------------------------------------------------
 # The search result places the untrimmed offset near (code - 16) steps, so
-# its bisection starts in a 6 mV window there.
+# its bisection starts in a 6 mV window there. The untrimmed offset and the
+# step are reported without a limit, so they are bisected to 0.19 and
+# 0.13 mV; the trimmed offsets, which rows judge, to 0.05 and 0.08 mV.
 
 set_temperature 27
 set search_input [expr {$vcm + $nominal_step / 2.0}]
 set code [trim::search [list decision_at_code $search_input] $code_bits]
 
-set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 7]
+set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 5]
 set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * $step_nominal_mv}] 1.5 6]
 
 # Step from the trimmed code to its neighbour
 set neighbour [expr {$code < (1 << $code_bits) - 1 ? $code + 1 : $code - 1}]
 set shift [expr {$neighbour - $code}]
-set beside [offset_mv $neighbour [expr {$trimmed(27) - $shift * $step_nominal_mv}] 1.0 5]
+set beside [offset_mv $neighbour [expr {$trimmed(27) - $shift * $step_nominal_mv}] 1.0 4]
 set step [expr {($trimmed(27) - $beside) / $shift}]
 
 foreach celsius {-40 105} {
