@@ -15,3 +15,11 @@ sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1nan/' noise_g
 sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1-1.600000e-06/' noise_good.txt > noise_negative.txt
 grep -v '^onoise_total_n.xdrv.x1.nsg13_hv_nmos_idid' noise_good.txt > noise_short.txt
 grep -v '^onoise_total = ' noise_good.txt > noise_untotalled.txt
+sed 's/Number of violations = 0\./Number of violations = O./' flow_route_good.log > flow_route_garbled.log
+grep -v 'DRT-0198' flow_route_good.log > flow_route_unfinished.log
+grep -v 'DRT-0199' flow_route_good.log > flow_route_uncounted.log
+sed -e 's/^worst slack max .*/worst slack max -0.1234/' -e 's/^worst slack min .*/worst slack min -0.0521/' flow_sta_good.rpt > flow_sta_negative.rpt
+grep -v '^worst slack min' flow_sta_good.rpt > flow_sta_nohold.rpt
+sed 's/^worst slack min .*/worst slack min 0.24.72/' flow_sta_good.rpt > flow_sta_garbled.rpt
+sed 's/^worst slack max .*/worst slack max INF/' flow_sta_good.rpt > flow_sta_unconstrained.rpt
+sed '2p' flow_sta_good.rpt > flow_sta_twice.rpt
