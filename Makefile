@@ -36,6 +36,7 @@ schematics:
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ----------------------------------------------------------------------------
 # Tests, a conversion, sign-off
