@@ -52,7 +52,8 @@ and the bias are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and the switch, CDAC, comparator and level
 shifters from their schematics with junction areas and estimated wire
 loads. The noise figures are estimates from .noise. None comes from the
-model, which does not exist yet.
+model, which does not exist yet. The flow rows were added after that run
+and come from one `signoff sim signoff/rivet.toml flow`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -77,7 +78,10 @@ model, which does not exist yet.
 | latchup_reach, wide_metal_space (own, core) | 0 | 0, 0 | drawn GDS |
 | trim_step (own, reported) | none | 1.38 to 2.32 mV | typical, 30 samples |
 | sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model is not built |
-| logic_bench, logic_reset, flow rows | see the limits | not measured | not built |
+| flow_routing | 0 violations | 0 | stock OpenROAD flow, detailed routing |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.368 ns, 0.247 ns | slow library, 5% derate |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.911 ns, 0.148 ns | fast library, 5% derate |
+| logic_bench, logic_reset | see the limits | not measured | not built |
 
 The power splits into 1.92 mW from VDDH (driver, bias, level shifters),
 0.03 mW from VDD for the analog side (comparator, array drivers, interface
@@ -121,11 +125,22 @@ both GDS files. The pictures below are written by `make layout-png`.
 
 ![bias](doc/bias_layout.png)
 
+The SAR control is placed and routed by the stock OpenROAD flow
+(OpenROAD-flow-scripts, ihp-sg13g2 platform) at 80 MHz, as about 150 cells
+on a die of 109.6 by 109.6 um. The flow repairs timing at the slow and the
+fast library together and stops after detailed routing. The flow bench
+then extracts the routed block with the flow's rules and times it with
+OpenSTA at each corner alone, with a 5% derate. The port delays follow the
+comparator, which is clocked from the same clk net, so dec is valid
+11.0 ns after the rising edge and the array's plates must switch within
+1.5 ns of it. The worst setup path at the slow corner is a plate output.
+
 ## 5 Set-up and use
 
 The macro needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Yosys, Tcl with
-tcllib, a Python with KLayout's module (`$PYTHON_EXE`, default
+ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Yosys, OpenROAD
+with OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`), Tcl
+with tcllib, a Python with KLayout's module (`$PYTHON_EXE`, default
 `/opt/eda/bin/python3`), and `signoff`, the project's sign-off tool. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
@@ -153,6 +168,9 @@ targets run outside CI, and the design notes record their results.
 | `make overrange` | the settle bench with steps to and from 1.32 V |
 | `make trim-step` | the trim step at -40, 27 and 105 C over the 30 mismatch samples |
 
+`make flow` runs the flow bench once into `build/flow`, as sign-off runs
+it, and prints its five figures.
+
 ## 6 Sources
 
 The sources are laid out as follows.
@@ -163,6 +181,7 @@ The sources are laid out as follows.
 | `spice/` | hand-written upper levels: `channel.spice`, `rivet_analog.spice` |
 | `layout/` | Magic Tcl scripts of the drawn blocks and the EXTBlock step for rppd |
 | `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
+| `flow/` | OpenROAD flow configuration and SDC of the SAR control |
 | `benches/` | ngspice decks and the fixtures that command benches include |
 | `scripts/` | command benches, post scripts, the finger merge, the layout rule script and the Tcl measurement library |
 | `tests/` | tcltest suite, its cases, the GDS case generator and the planted faults |
@@ -194,13 +213,15 @@ thread, with all 8 cores busy.
 and the start-up and layout faults. That is over the 160 CPU-minutes that
 CI may use. The complete run before it, with the same benches but the
 default solver in the converter decks, took 22 minutes and 142 CPU-minutes.
-The trim samples and the adc_ramp runs make most of the time.
+The trim samples and the adc_ramp runs make most of the time. The flow
+bench, added after that run, took 46 CPU-seconds (39 s) in one
+`signoff sim`.
 
 ## 8 Open items
 
 What is not met or not built yet stands in `signoff/pending`, one row each
 with its reason, and CI prints that list after the sign-off. The model, the
-logic's bench, reset test and flow, their faults and the datasheet are not
+logic's bench and reset test, their faults and the datasheet are not
 built yet, and the last CI run was over its CPU budget (section 7). The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
