@@ -222,7 +222,12 @@ foreach corner {typical slow_hot} {
             if {![regexp {step_size_([0-9.]+)} $folder -> size]} {
                 error "plots: no step size in $folder"
             }
-            lappend lines [format "%.3f %.4f" $size [figure [runs::contents [file join $folder run.log]] error_mv]]
+            # A run that stopped gives no point, and says so in the sources
+            if {[catch {figure [runs::contents [file join $folder run.log]] error_mv} error]} {
+                lappend ::sources "settling_sweep_$corner: no figure in [file tail $folder]"
+                continue
+            }
+            lappend lines [format "%.3f %.4f" $size $error]
         }
         if {[llength $lines] < 2} {
             error "plots: no settling sweep at $corner in $sweep"
