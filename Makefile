@@ -11,10 +11,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias driver level_shifter sample_switch cdac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics logic test conversion signoff clean
+.PHONY: all netlists schematics logic model test conversion signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic layout extracted
+all: netlists logic model layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -35,6 +35,7 @@ schematics:
 	cd xschem && for list in *.cell; do tclsh gen_schematic.tcl $$list || exit 1; done
 
 include mk/logic.mk
+include mk/model.mk
 include mk/layout.mk
 
 # ----------------------------------------------------------------------------
