@@ -1,6 +1,6 @@
 #!/bin/sh
 # ============================================================================
-# make_cases.sh   writes the faulty cases from the hand-written good ones
+# make_cases.sh   writes the derived cases from the hand-written ones
 # ============================================================================
 set -e
 cd "$(dirname "$0")"
@@ -15,3 +15,20 @@ sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1nan/' noise_g
 sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1-1.600000e-06/' noise_good.txt > noise_negative.txt
 grep -v '^onoise_total_n.xdrv.x1.nsg13_hv_nmos_idid' noise_good.txt > noise_short.txt
 grep -v '^onoise_total = ' noise_good.txt > noise_untotalled.txt
+
+# Model parameter variants of the ideal converter, each marked as written here
+model_variant() {
+    { echo "# Written by make_cases.sh from model_ideal.params"; sed "$2" model_ideal.params; } > "model_$1.params"
+}
+model_variant offset            's/^comparator_offset .*/comparator_offset  9.765625e-3   # V, 10 LSB/'
+model_variant held              's/^held               0.0  0.0 .*/held               0.0  0.01/; s/^held               1.0  1.0/held               1.0  1.01/'
+model_variant cap_slope         's/^cap_top            1.0  4.1984e-12/cap_top            1.0  5.03808e-12/'
+model_variant tau               's/^tau .*/tau                1.0e-8/'
+model_variant slew              's/^tau .*/tau                5.0e-9/; s/^slew .*/slew               1.0e7/'
+model_variant sampled_noise     's/^sampled_noise .*/sampled_noise      1.953125e-3   # V rms, 2 LSB/'
+model_variant comparator_noise  's/^comparator_noise .*/comparator_noise   1.953125e-3   # V rms, 2 LSB/'
+model_variant reference_noise   's/^reference_noise .*/reference_noise    1.953125e-3   # V rms, 2 LSB/'
+model_variant garbled           's/^tau .*/tau                1.0e-12x/'
+model_variant unknown           's/^seed .*/seed               1\ngain               1.0/'
+model_variant missing           '/^cap_bit            3 /d'
+model_variant unordered         's/^cap_top            0.0 /cap_top            2.0 /'
