@@ -11,7 +11,8 @@ MODEL_ICARUS    := iverilog -g2012
 
 .PHONY: model model-clean
 
-model: $(MODEL_BUILD)/model_run $(MODEL_BUILD)/random_tb $(MODEL_BUILD)/random_tb.vvp
+model: $(MODEL_BUILD)/model_run $(MODEL_BUILD)/logic_tb $(MODEL_BUILD)/reset_tb.vvp \
+       $(MODEL_BUILD)/random_tb $(MODEL_BUILD)/random_tb.vvp
 
 model-clean:
 	rm -rf $(MODEL_BUILD)
@@ -33,12 +34,19 @@ endef
 $(MODEL_BUILD)/model_run: $(MODEL_BLOCKS) model/model_run.sv
 	$(model_verilate)
 
+$(MODEL_BUILD)/logic_tb: $(MODEL_BLOCKS) model/logic_tb.sv
+	$(model_verilate)
+
 $(MODEL_BUILD)/random_tb: model/model_random.sv model/random_tb.sv
 	$(model_verilate)
 
 # ----------------------------------------------------------------------------
 # Icarus
 # ----------------------------------------------------------------------------
+
+$(MODEL_BUILD)/reset_tb.vvp: model/model_random.sv rtl/sar_ctrl.sv model/reset_tb.sv
+	mkdir -p $(MODEL_BUILD)
+	$(MODEL_ICARUS) -o $@ $^
 
 $(MODEL_BUILD)/random_tb.vvp: model/model_random.sv model/random_tb.sv
 	mkdir -p $(MODEL_BUILD)
