@@ -52,7 +52,7 @@ and the bias are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and the switch, CDAC, comparator and level
 shifters from their schematics with junction areas and estimated wire
 loads. The noise figures are estimates from .noise. None comes from the
-model, which does not exist yet.
+model, whose bench is not built yet.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -76,8 +76,13 @@ model, which does not exist yet.
 | noise_band, resistor_noise (own) | at most 1 %, 0.95 to 1.05 | 0.19 %, 1.0009 | fast_cold |
 | latchup_reach, wide_metal_space (own, core) | 0 | 0, 0 | drawn GDS |
 | trim_step (own, reported) | none | 1.38 to 2.32 mV | typical, 30 samples |
-| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model is not built |
-| logic_bench, logic_reset, flow rows | see the limits | not measured | not built |
+| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model bench is not built |
+| logic_bench, logic_reset | at most 0, at most 0 | 0, 0 (not from that run, see below) | no corner |
+| flow rows | see the limits | not measured | not built |
+
+The logic rows were added after that CI run. One `signoff sim` of the
+logic bench gave 0 failures in 4707 checks over 96 conversions of the ideal
+model, and 0 output bits of sar_ctrl unknown after reset in Icarus.
 
 The power splits into 1.92 mW from VDDH (driver, bias, level shifters),
 0.03 mW from VDD for the analog side (comparator, array drivers, interface
@@ -124,9 +129,9 @@ both GDS files. The pictures below are written by `make layout-png`.
 ## 5 Set-up and use
 
 The macro needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Yosys, Tcl with
-tcllib, a Python with KLayout's module (`$PYTHON_EXE`, default
-`/opt/eda/bin/python3`), and `signoff`, the project's sign-off tool. Only a
+ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Icarus Verilog 13,
+Yosys, Tcl with tcllib, a Python with KLayout's module (`$PYTHON_EXE`,
+default `/opt/eda/bin/python3`), and `signoff`, the project's sign-off tool. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 The build uses `signoff extract` to take the drawn blocks' netlists from
@@ -163,6 +168,7 @@ The sources are laid out as follows.
 | `spice/` | hand-written upper levels: `channel.spice`, `rivet_analog.spice` |
 | `layout/` | Magic Tcl scripts of the drawn blocks and the EXTBlock step for rppd |
 | `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
+| `model/` | real-number model of the converter around the unchanged SAR control, its runner, the logic testbench and the reset test |
 | `benches/` | ngspice decks and the fixtures that command benches include |
 | `scripts/` | command benches, post scripts, the finger merge, the layout rule script and the Tcl measurement library |
 | `tests/` | tcltest suite, its cases, the GDS case generator and the planted faults |
@@ -199,8 +205,8 @@ The trim samples and the adc_ramp runs make most of the time.
 ## 8 Open items
 
 What is not met or not built yet stands in `signoff/pending`, one row each
-with its reason, and CI prints that list after the sign-off. The model, the
-logic's bench, reset test and flow, their faults and the datasheet are not
-built yet, and the last CI run was over its CPU budget (section 7). The design notes (`doc/design_notes.rst`) keep each design
+with its reason, and CI prints that list after the sign-off. The model
+bench, the logic flow, the model fault and the datasheet are not built yet,
+and the last CI run was over its CPU budget (section 7). The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
