@@ -52,8 +52,8 @@ and the bias are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and the switch, CDAC, comparator and level
 shifters from their schematics with junction areas and estimated wire
 loads. The noise figures are estimates from .noise. None comes from the
-model, which does not exist yet. The flow rows were added after that run
-and come from one `signoff sim signoff/rivet.toml flow`.
+model, whose bench is not built yet. The flow and logic rows were added
+after that run and come from one `signoff sim` each.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -77,11 +77,15 @@ and come from one `signoff sim signoff/rivet.toml flow`.
 | noise_band, resistor_noise (own) | at most 1 %, 0.95 to 1.05 | 0.19 %, 1.0009 | fast_cold |
 | latchup_reach, wide_metal_space (own, core) | 0 | 0, 0 | drawn GDS |
 | trim_step (own, reported) | none | 1.38 to 2.32 mV | typical, 30 samples |
-| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model is not built |
+| sndr, sndr_58, model_agreement | 56 dB, 58 dB, 1 LSB | not measured | the model bench is not built |
 | flow_routing | 0 violations | 0 | stock OpenROAD flow, detailed routing |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.368 ns, 0.247 ns | slow library, 5% derate |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 0.911 ns, 0.148 ns | fast library, 5% derate |
-| logic_bench, logic_reset | see the limits | not measured | not built |
+| logic_bench, logic_reset | at most 0, at most 0 | 0, 0 | no corner |
+
+One `signoff sim` of the logic bench gave 0 failures in 4707 checks over 96
+conversions of the ideal model, and 0 output bits of sar_ctrl unknown after
+reset in Icarus.
 
 The power splits into 1.92 mW from VDDH (driver, bias, level shifters),
 0.03 mW from VDD for the analog side (comparator, array drivers, interface
@@ -138,10 +142,11 @@ comparator, which is clocked from the same clk net, so dec is valid
 ## 5 Set-up and use
 
 The macro needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Yosys, OpenROAD
-with OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`), Tcl
-with tcllib, a Python with KLayout's module (`$PYTHON_EXE`, default
-`/opt/eda/bin/python3`), and `signoff`, the project's sign-off tool. Only a
+ngspice with XSPICE and OSDI, xschem, Magic, Verilator, Icarus Verilog 13,
+Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, default
+`/opt/orfs/flow`), Tcl with tcllib, a Python with KLayout's module
+(`$PYTHON_EXE`, default `/opt/eda/bin/python3`), and `signoff`, the
+project's sign-off tool. Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 The build uses `signoff extract` to take the drawn blocks' netlists from
@@ -182,6 +187,7 @@ The sources are laid out as follows.
 | `layout/` | Magic Tcl scripts of the drawn blocks and the EXTBlock step for rppd |
 | `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
 | `flow/` | OpenROAD flow configuration and SDC of the SAR control |
+| `model/` | real-number model of the converter around the unchanged SAR control, its runner, the logic testbench and the reset test |
 | `benches/` | ngspice decks and the fixtures that command benches include |
 | `scripts/` | command benches, post scripts, the finger merge, the layout rule script and the Tcl measurement library |
 | `tests/` | tcltest suite, its cases, the GDS case generator and the planted faults |
@@ -220,8 +226,8 @@ bench, added after that run, took 46 CPU-seconds (39 s) in one
 ## 8 Open items
 
 What is not met or not built yet stands in `signoff/pending`, one row each
-with its reason, and CI prints that list after the sign-off. The model, the
-logic's bench and reset test, their faults and the datasheet are not
-built yet, and the last CI run was over its CPU budget (section 7). The design notes (`doc/design_notes.rst`) keep each design
+with its reason, and CI prints that list after the sign-off. The model
+bench, the model fault and the datasheet are not built yet, and the last CI
+run was over its CPU budget (section 7). The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
