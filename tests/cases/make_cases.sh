@@ -15,3 +15,7 @@ sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1nan/' noise_g
 sed 's/^\(onoise_total_n.xsw.xm_pass_n.nsg13_hv_nmos_idid = \).*/\1-1.600000e-06/' noise_good.txt > noise_negative.txt
 grep -v '^onoise_total_n.xdrv.x1.nsg13_hv_nmos_idid' noise_good.txt > noise_short.txt
 grep -v '^onoise_total = ' noise_good.txt > noise_untotalled.txt
+sed 's/^ 1.0000000000e-09  5.6000000000e-01/ 1.0000000000e-09  5.6O00000000e-01/' blocks_waveform_good.dat > blocks_waveform_garbled.dat
+sed 's/^\( 3.0000000000e-09  6.0000000000e-01  5.5000000000e-01\).*/\1/' blocks_waveform_good.dat > blocks_waveform_short.dat
+sed '1d' blocks_waveform_good.dat > blocks_waveform_headless.dat
+sed 's/^ 3.0000000000e-09/ 0.5000000000e-09/' blocks_waveform_good.dat > blocks_waveform_backwards.dat
