@@ -36,6 +36,7 @@ namespace eval blocks {
     variable driver_level   0.55
     variable common         0.55
     variable evaluate_time  6e-9
+    variable decision_step  10e-12
     variable offset_window  5e-3
     variable offset_steps   10
 }
@@ -892,7 +893,15 @@ proc blocks::comparator_offset {vdd vddh} {
     ngspice::command $session "op"
     set vcm [ngspice::value $session v(vcm)]
     ngspice::command $session "destroy all"
-    set offset [offset blocks::decision $vcm $offset_window $offset_steps]
+    set trip [expr {$vcm + [offset blocks::decision $vcm $offset_window $offset_steps]}]
+
+    # The top plate sits a little off its source through 1 MOhm (leakage,
+    # and the solver's error on a node that 1024 capacitor resistors of
+    # 55 mOhm tie to open ends), so the offset is taken from the node
+    # voltages at the trip point.
+    ngspice::command $session "alter vinput dc = $trip"
+    ngspice::command $session "op"
+    set offset [expr {[ngspice::value $session v(top)] - [ngspice::value $session v(vcm)]}]
     ngspice::stop $session
     return $offset
 }
@@ -902,9 +911,10 @@ proc blocks::decision {level} {
     variable session
     variable supply
     variable evaluate_time
+    variable decision_step
     set read [expr {1.1e-9 + $evaluate_time}]
     ngspice::command $session "alter vinput dc = $level"
-    ngspice::command $session "tran 10p [format %.4g [expr {$read + 0.1e-9}]]"
+    ngspice::command $session "tran $decision_step [format %.4g [expr {$read + 0.1e-9}]]"
     ngspice::command $session "let gap = v(xcmp.regen_n) - v(xcmp.regen_p)"
     ngspice::command $session "let gap_end = 99"
     ngspice::command $session "meas tran gap_end find gap at=[format %.4g $read]"
@@ -1036,6 +1046,14 @@ proc blocks::extract {plan waveform_path cap_log driver_log listing comparator_l
     foreach pair [parasitic $table [dict get $weights bits] [dict get $weights dummy]] {
         lappend parasitic [lindex $pair 1]
     }
+    set array [expr {[lindex $table 0 1] - [lindex $parasitic 0]}]
+    set levels {}
+    set capacitances {}
+    foreach pair $table {
+        lappend levels [lindex $pair 0]
+        lappend capacitances [lindex $pair 1]
+    }
+    dict set checks attenuation [expr {$array / [value_at $levels $capacitances [dict get $params vcm]]}]
     dict set checks parasitic_min_pf [expr {1e12 * [tcl::mathfunc::min {*}$parasitic]}]
     dict set checks parasitic_max_pf [expr {1e12 * [tcl::mathfunc::max {*}$parasitic]}]
 
