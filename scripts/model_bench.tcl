@@ -56,7 +56,8 @@ proc convert {name params inputs} {
 # Block simulations
 # ----------------------------------------------------------------------------
 
-set parameters [blocks::measure $seed]
+set blocks [blocks::simulate $vdd $vddh $seed]
+set parameters [dict get $blocks params]
 set noisy [file join $work model.params]
 blocks::write_params $noisy $parameters
 

@@ -40,3 +40,7 @@ model_variant garbled           's/^tau .*/tau                1.0e-12x/'
 model_variant unknown           's/^seed .*/seed               1\ngain               1.0/'
 model_variant missing           '/^cap_bit            3 /d'
 model_variant unordered         's/^cap_top            0.0 /cap_top            2.0 /'
+sed 's/^ 1.0000000000e-09  5.6000000000e-01/ 1.0000000000e-09  5.6O00000000e-01/' blocks_waveform_good.dat > blocks_waveform_garbled.dat
+sed 's/^\( 3.0000000000e-09  6.0000000000e-01  5.5000000000e-01\).*/\1/' blocks_waveform_good.dat > blocks_waveform_short.dat
+sed '1d' blocks_waveform_good.dat > blocks_waveform_headless.dat
+sed 's/^ 3.0000000000e-09/ 0.5000000000e-09/' blocks_waveform_good.dat > blocks_waveform_backwards.dat
