@@ -447,6 +447,14 @@ test params-bits {nine bit capacitances fail} -body {
 
 test params-negative-noise {a negative noise fails} -body {
     blocks::params_text [dict replace [good_params] comparator_noise -1e-4]
-} -returnCodes error -match glob -result {*comparator_noise is -1e-4, not positive*}
+} -returnCodes error -match glob -result {*comparator_noise is -1e-4, negative*}
+
+test params-zero-noise {noise terms of zero are written} -body {
+    regexp -line {^sampled_noise +0 +#} [blocks::params_text [dict replace [good_params] sampled_noise 0.0]]
+} -result 1
+
+test params-zero-tau {a time constant of zero fails} -body {
+    blocks::params_text [dict replace [good_params] tau 0.0]
+} -returnCodes error -match glob -result {*tau is 0.0, not positive*}
 
 cleanupTests

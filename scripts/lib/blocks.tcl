@@ -529,8 +529,13 @@ proc blocks::params_text {params} {
         if {![number $value]} {
             error "blocks: parameter $name is '$value', no number"
         }
-        if {$name in {vref vcm tau slew cap_dummy comparator_noise sampled_noise reference_noise} && $value <= 0} {
+        if {$name in {vref vcm tau slew cap_dummy} && $value <= 0} {
             error "blocks: parameter $name is $value, not positive"
+        }
+        # A noise term may be zero, for the runs that compare with the
+        # transistors, which are silent in a transient
+        if {$name in {comparator_noise sampled_noise reference_noise} && $value < 0} {
+            error "blocks: parameter $name is $value, negative"
         }
     }
     if {![string is integer -strict [dict get $params seed]]} {
