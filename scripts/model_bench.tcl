@@ -151,6 +151,13 @@ puts [format "code_error_lsb = %d" [agreement::code_error $model_codes $transist
 puts [format "model_gain_error_pct = %.3f" [dict get $transfer gain_error_pct]]
 puts [format "model_offset_lsb = %.3f" [dict get $transfer offset_lsb]]
 puts [format "model_inl_lsb = %.4f" [dict get $transfer inl_lsb]]
+puts "The noise terms are estimates from .noise; ngspice has no periodic noise analysis."
 foreach name {sampled_noise comparator_noise reference_noise} {
     puts [format "%s_uv = %.2f" $name [expr {1e6 * [dict get $parameters $name]}]]
+}
+puts [format "comparator_offset_mv = %.4f" [expr {1e3 * [dict get $parameters comparator_offset]}]]
+puts [format "tau_ns = %.3f" [expr {1e9 * [dict get $parameters tau]}]]
+puts [format "slew_v_per_us = %.2f" [expr {1e-6 * [dict get $parameters slew]}]]
+dict for {name value} [dict get $blocks checks] {
+    puts [format "%s = %.6g" $name $value]
 }
