@@ -12,8 +12,8 @@
 * point and the bias starts as it does on power-up. The bench reference is
 * there from the start, because VCM (4 pF behind 250 kOhm) would take 9 us
 * to settle after it.
-* Reset is released before the clock edge at 2 us, where conversion 0
-* starts.
+* Reset is released before the clock edge at first_conversion, where
+* conversion 0 starts. A deck may set a later start after the include.
 vvddh  vddh   0 pwl(0 0 200n {vddh})
 vvdd   vdd    0 pwl(0 0 200n {vdd})
 vbench vbench 0 pwl(0 0 200n {vdd})
@@ -24,9 +24,10 @@ rref   vref_source vref 10
 .param period = 12.5n
 * The clock starts at 1.9 us, once the supplies and bias are up, to keep
 * the power-up short
-vclk   clk_source 0 pulse(0 {vdd} {152 * period} 100p 100p {period / 2 - 100p} {period})
+.param first_conversion = 2u
+vclk   clk_source 0 pulse(0 {vdd} {first_conversion - 8 * period} 100p 100p {period / 2 - 100p} {period})
 xclk   clk_pin clk_source vbench 0 sg13g2_buf_4
-vreset reset_pin 0 pwl(0 0 1995n 0 1995.1n {vdd})
+vreset reset_pin 0 pwl(0 0 {first_conversion - 5n} 0 {first_conversion - 4.9n} {vdd})
 
 * Trim pins at the mid code 16
 vtrim_high trim_high 0 pwl(0 0 200n {vdd})

@@ -483,3 +483,26 @@ operating point where that converged. The bench figure therefore carries up
 to about 0.03 mV from the power-up, in either direction depending on the
 step. A larger step limit in the power-up (20 ns) saved 15% of the run but
 moved the figures by up to 0.03 mV, so it was not kept.
+
+12 Model
+========
+
+12.1 VCM still settling in the converter decks
+----------------------------------------------
+
+The first model runs agreed with the transistors within 1 LSB at typical,
+slow_hot and slow_cold, but by 2 LSB at fast_cold, where the model's codes
+read about 1 LSB above the transistors' over the whole DC set. A run that
+saved VCM showed it 1.5 mV above its operating point at the first sample
+(2.05 us) and still 0.3 mV above it at the last (4.25 us). The supplies'
+rise kicks VCM through the comparator's input devices, and VCM relaxes
+behind 250 kOhm and 4 pF. In every conversion VCM also falls by about
+1.1 mV over the ten decisions and comes back during the next track. The
+model bench now starts the transistors' DC set at 7 us, where VCM at the
+samples lies 0.8 to 0.2 mV above its operating point, and the largest code
+difference at fast_cold fell to 1 LSB. The model's transitions still lie
+about half an LSB below the transistors', because the model takes VCM from
+the operating point, without the decisions' kick. The ramp, sine and
+sequence benches keep the 2 us start, so their first conversions carry the
+same VCM error (up to 1.5 mV), which makes their INL and SNDR figures
+pessimistic.

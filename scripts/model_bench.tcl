@@ -16,18 +16,19 @@ source [file join $root scripts lib blocks.tcl]
 # The sine holds 819 cycles in 4096 samples at 5 MS/s (0.99976 MHz), at
 # -2 dBFS of the 1.0 V span around 0.575 V. Noise comes from seed 1.
 
-set rate          5e6
-set sine_samples  4096
-set sine_cycles   819
-set sine_centre   0.575
-set sine_amplitude [expr {0.5 * pow(10.0, -2.0 / 20.0)}]
-set vref          1.0
-set lsb           [expr {$vref / 1024.0}]
-set seed          1
-set vdd           $env(SIGNOFF_VDD)
-set vddh          $env(SIGNOFF_VDDH)
-set runner        [file join $root build model model_run]
-set work          $env(SIGNOFF_DIR)
+set rate               5e6
+set sine_samples       4096
+set sine_cycles        819
+set sine_centre        0.575
+set sine_amplitude     [expr {0.5 * pow(10.0, -2.0 / 20.0)}]
+set vref               1.0
+set lsb                [expr {$vref / 1024.0}]
+set seed               1
+set vdd                $env(SIGNOFF_VDD)
+set vddh               $env(SIGNOFF_VDDH)
+set runner             [file join $root build model model_run]
+set first_conversion   7.0e-6
+set work               $env(SIGNOFF_DIR)
 
 if {![file executable $runner]} {
     error "model: $runner is missing; run make first"
@@ -93,21 +94,25 @@ set dc_inputs [agreement::dc_set $transitions $lsb]
 # ----------------------------------------------------------------------------
 # DC set on the transistors, control co-simulated
 # ----------------------------------------------------------------------------
-# Conversion n tracks from 2.0 us + n x 200 ns and samples 50 ns later. The
-# input moves to its next level as each track starts.
+# Conversion n tracks from 7.0 us + n x 200 ns and samples 50 ns later. The
+# input moves to its next level as each track starts. VCM, behind 250 kOhm
+# and 4 pF, is kicked by the supplies' rise and was still 1.5 mV high at
+# 2 us at fast_cold, which moved the codes by up to 2 LSB against the model,
+# so this run starts its conversions later than the other converter decks.
 
 set count [llength $dc_inputs]
 set points [list 0 [lindex $dc_inputs 0]]
 for {set index 1} {$index < $count} {incr index} {
-    set start [expr {2.0e-6 + $index * 200e-9}]
+    set start [expr {$first_conversion + $index * 200e-9}]
     lappend points $start [lindex $dc_inputs [expr {$index - 1}]] \
         [expr {$start + 1e-9}] [lindex $dc_inputs $index]
 }
-set stop [expr {2.0e-6 + $count * 200e-9 + 100e-9}]
+set stop [expr {$first_conversion + $count * 200e-9 + 100e-9}]
 
 set deck [runs::deck "model_dc.sp   converter on the DC set of the model" $vdd $vddh [list \
     "vin_steps vin_source 0 pwl([join $points { }])" \
     [runs::include benches/converter.inc] \
+    ".param first_conversion = $first_conversion" \
     [runs::include spice/channel.spice] \
     [runs::include spice/rivet_analog.spice] \
     [runs::include_kit_cells] \
@@ -120,7 +125,7 @@ set deck [runs::deck "model_dc.sp   converter on the DC set of the model" $vdd $
     ".endc" \
 ] ]
 runs::simulate model_dc $deck
-set records [conversions::read [file join $work model_dc.log] $count 2.05e-6 200e-9]
+set records [conversions::read [file join $work model_dc.log] $count [expr {$first_conversion + 50e-9}] 200e-9]
 set transistor_codes [dict get $records codes]
 set model_codes [convert dc_set $quiet $dc_inputs]
 
