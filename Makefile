@@ -29,10 +29,17 @@ build/xschem/%.spice: xschem/%.sch
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
-# Schematics are written from their device lists; the written ones are
-# committed, and a test checks that they match
+# Schematics are written from their device lists, and the driver and the
+# comparator are drawn from theirs; the written ones are committed, and a
+# test checks that they match
 schematics:
-	cd xschem && for list in *.cell; do tclsh gen_schematic.tcl $$list || exit 1; done
+	cd xschem && for list in *.cell; do \
+	    if [ -f $${list%.cell}.draw ]; then \
+	        tclsh draw_schematic.tcl $${list%.cell}.draw || exit 1; \
+	    else \
+	        tclsh gen_schematic.tcl $$list || exit 1; \
+	    fi; \
+	done
 
 include mk/logic.mk
 include mk/model.mk

@@ -5,7 +5,8 @@
 #
 # Usage: tclsh gen_schematic.tcl CELL.cell   (writes CELL.sch beside it)
 # The device list is Tcl: title, port, mos, cmim, rppd, rsil, wire_load,
-# note and column. Nets connect through labels on every pin.
+# note and column. Nets connect through labels on every pin. A cell with a
+# drawing (CELL.draw) is drawn by draw_schematic.tcl instead.
 
 namespace eval schematic {
     variable lines {}
@@ -147,12 +148,21 @@ proc note {text} {
 # Main
 # ----------------------------------------------------------------------------
 
+# Sourced by draw_schematic.tcl for the junction areas only
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 if {$argc != 1 || ![string match *.cell [lindex $argv 0]]} {
     puts stderr "usage: tclsh gen_schematic.tcl CELL.cell"
     exit 2
 }
 set source_file [lindex $argv 0]
 set cell [file rootname [file tail $source_file]]
+if {[file exists [file rootname $source_file].draw]} {
+    puts stderr "$cell.sch is drawn: tclsh draw_schematic.tcl $cell.draw"
+    exit 2
+}
 schematic::emit {v {xschem version=3.4.7 file_version=1.2}}
 schematic::emit {G {}}
 schematic::emit {K {}}
