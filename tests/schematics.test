@@ -195,6 +195,7 @@ test generator-drawn {the generator leaves a drawn schematic alone} -setup {
 # ----------------------------------------------------------------------------
 
 foreach {cell patch culprit} {
+    driver     driver_width.patch   XM6
     comparator comparator_net.patch XM_reset_tail
 } {
     test netlist-caught-$cell "the check reports $culprit in a copy of $cell.sch with $patch" -setup {
