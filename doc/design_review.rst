@@ -227,9 +227,13 @@ model was read with it. The findings are in the table below.
    * - L6
      - Every leaf schematic is a grid of devices joined by labels.
      - minor
-     - None yet. Drawn schematics of the driver and the comparator wait
-       until the rows of the specification are built.
-     - Nothing yet.
+     - The driver and the comparator are drawn. Their devices are placed by
+       function and joined by wires, labels connect only ports, supplies and
+       the trim bits, and every inner net is named on its wire. The names,
+       sizes and reasons still come from the device lists. The other four
+       cells stay generated.
+     - tcltest ``schematics.test`` (xschem netlist of each drawn schematic
+       against that of its device list, planted width and net faults).
    * - L7
      - M6 and its replica M11, and bias MN1 and MN2, had finger widths that
        cannot be matched in layout.

@@ -182,7 +182,7 @@ The sources are laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: a device list (`*.cell`) per cell and the schematic that `gen_schematic.tcl` writes from it |
+| `xschem/` | leaf cells: a device list (`*.cell`) per cell and the schematic that `gen_schematic.tcl` writes from it, or for the driver and the comparator a drawing (`*.draw`) that `draw_schematic.tcl` turns into a wired schematic |
 | `spice/` | hand-written upper levels: `channel.spice`, `rivet_analog.spice` |
 | `layout/` | Magic Tcl scripts of the drawn blocks and the EXTBlock step for rppd |
 | `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
