@@ -128,12 +128,13 @@ with the shortest run that could show it, and the table gives the result.
        transistor sine (54 dB row) and the ramp (2 LSB row) passing while
        the real converter misses 56 dB.
      - serious
-     - Not built yet. The model must take the static sampled error against
-       VIN (driver, pedestal, top-plate capacitance) from block benches at
-       each corner and apply it in its sine and DC runs. The rule stands in
-       the pending list under the model.
-     - The model bench rows sndr and model_agreement, once the model
-       exists.
+     - The model bench measures the held top-plate voltage after a long
+       track at six inputs from 0.15 to 1.0 V at each corner (driver gain
+       and offset, switch pedestal and the top-plate capacitance, which it
+       also takes as a table against voltage), and the model applies both
+       in its sine and DC runs.
+     - Model bench rows sndr and model_agreement at every corner, and the
+       CDAC driver fault, which moves both.
    * - S2
      - An ungated comparator also evaluates during track, and its kick
        disturbs the sample in a way that depends on the input, while the
@@ -256,9 +257,12 @@ model was read with it. The findings are in the table below.
    * - L9
      - The model cannot take the top-plate attenuation from the netlist.
      - serious
-     - Not built yet. The model bench must measure the attenuation and the
-       upper bit weights as top-plate steps at two or three input levels.
-     - Model row model_agreement, once the model exists.
+     - The model bench steps bits 9 to 5 one at a time and bits 4 to 0
+       together with the switch open at 0.49, 0.65 and 0.82 V, and takes
+       the capacitance of the floating top plate from -0.1 to 1.3 V. The
+       bit capacitances from the three levels agree within 0.003%, and the
+       attenuation comes out at 0.935 to 0.945 over the corners.
+     - Model row model_agreement at every corner.
    * - L10
      - A mirror copy alone is too easy a load for the drawn bias to start
        into.
