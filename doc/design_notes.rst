@@ -484,6 +484,42 @@ to about 0.03 mV from the power-up, in either direction depending on the
 step. A larger step limit in the power-up (20 ns) saved 15% of the run but
 moved the figures by up to 0.03 mV, so it was not kept.
 
+11.3 CI with the model and its fault
+------------------------------------
+
+The clean-clone CI run of commit da3cf6e, the first with the model bench
+and the CDAC fault, passed both sign-offs but took 61.7 minutes and 313
+CPU-minutes. Every bench ran two to three times slower than alone: a model
+run took 4.5 minutes alone, 13 to 18 minutes in the sign-off with eight or
+more ngspice runs on the eight cores (the model and sine benches each start
+a second run of their own), and 4 to 5 minutes in the fault run that came
+after. The adc_ramp runs took 24 to 25 minutes each against 12 to 14 in
+the run before, and adc_sine 49.6 minutes, which sets the wall time. The
+benches were not shortened further in this run. Fewer concurrent runs, a
+sine split into parallel parts and a cheaper start of the model's DC set
+remain to be measured.
+
+11.4 Operating points from the transient fallback
+-------------------------------------------------
+
+That run's sign-off noted that some runs of adc_ramp, settle, loop,
+noise_driver and core_gain reached their operating point only through
+ngspice's transient fallback. The settle and converter decks start with
+the supplies at 0 V, so their power-up settles whatever the fallback
+leaves. For the loop, each fallback run was compared with its twin that
+converged directly: at fast_cold and 0.15 V the DC gain in hold (fallback)
+and in track (direct) agree to 94.7085 dB, so the operating points are the
+same.
+
+11.5 Simulator stop in the settling sweep
+-----------------------------------------
+
+make settling-sweep stopped with "timestep too small" at slow_hot in the
+falling 0.85 V step (1.0 to 0.15 V), in a comparator decision of the hold
+after the first sample, with KLU as in every settle run. The step is
+larger than the specified 0.5 V, so no row covers it, and the datasheet
+curve leaves that point out and says so.
+
 12 Model
 ========
 

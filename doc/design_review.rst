@@ -191,8 +191,13 @@ model was read with it. The findings are in the table below.
        merged (62 transistors, where Magic writes 492), adc_ramp converts
        24 points of its ramp instead of 32, the settle clock starts two
        cycles before the first hold, and the monitoring sequence runs at
-       typical.
-     - The README's CPU table of each landing's CI run.
+       typical. The trim node set now leaves out the array's inner nodes
+       and the trim-code nodes, and the reported trim figures take fewer
+       bisection steps. Not met: with the model bench and its fault, the
+       run of da3cf6e took 61.7 minutes and 313 CPU-minutes, because every
+       run was two to three times slower than alone (design notes 11.3).
+     - The README's CPU table of each landing's CI run, and the rows
+       cpu_budget and ci_time in the pending list.
    * - L3
      - The decks included the kit's standard cells from a fixed install
        path.

@@ -79,26 +79,40 @@ proc source_of {name path} {
 # ----------------------------------------------------------------------------
 # Settling waveform at slow_hot, rising 0.5 V step
 # ----------------------------------------------------------------------------
-# The step starts 45 ns before the first read at 168 clock periods.
+# The step starts 45 ns before the switch opens at 168 clock periods. The
+# reference is the top plate in the last nanosecond of the long second
+# track, which ends at 200 periods, so the switch pedestal is left out.
 
 set run [run_folder [file join $spec settle] slow_hot_step_low_0.15_step_up_1* *track_ns_22.5*]
-set final [figure [runs::contents [file join $run run.log]] sampled_v]
 set step_time [expr {168 * 12.5e-9 - 45e-9}]
+set rows [table [file join $run settle_top.txt]]
+set tracked {}
+foreach row $rows {
+    lassign $row time value
+    if {$time >= 200 * 12.5e-9 - 1e-9 && $time < 200 * 12.5e-9} {
+        lappend tracked $value
+    }
+}
+if {![llength $tracked]} {
+    error "plots: no top-plate points at the end of the second track in $run"
+}
+set final [expr {[tcl::mathop::+ {*}$tracked] / [llength $tracked]}]
 set lines {}
-foreach row [table [file join $run settle_top.txt]] {
+foreach row $rows {
     lassign $row time value
     set after [expr {($time - $step_time) * 1e9}]
-    if {$after >= -5 && $after <= 60} {
+    if {$after >= -5 && $after <= 45} {
         lappend lines [format "%.4f %.6f" $after [expr {($value - $final) * 1e3}]]
     }
 }
 runs::write [file join $data settle.dat] [join $lines \n]
 draw settling_waveform "
 set xlabel 'time after the input step (ns)'
-set ylabel 'sampled error (mV)'
+set ylabel 'top plate minus its settled level (mV)'
 set yrange \[-2:2\]
+set xrange \[-5:47\]
 set arrow from 45, graph 0 to 45, graph 1 nohead dashtype 2
-plot '[file join $data settle.dat]' using 1:2 with lines title 'top plate minus settled sample, slow\\_hot', \\
+plot '[file join $data settle.dat]' using 1:2 with lines title 'track, slow\\_hot, 0.15 to 0.65 V', \\
      0.5 with lines dashtype 3 title '+-0.5 mV', -0.5 with lines dashtype 3 notitle"
 source_of settling_waveform $run
 
@@ -145,8 +159,8 @@ foreach corner {typical slow_hot slow_cold fast_cold} {
         lappend lines [format "%.5f %d %.4f" $input $code [expr {$code - ($slope * $input + $intercept)}]]
     }
     runs::write [file join $data ramp_$corner.dat] [join $lines \n]
-    lappend transfer_lines "'[file join $data ramp_$corner.dat]' using 1:2 with linespoints title '[string map {_ \\\\_} $corner]'"
-    lappend inl_lines "'[file join $data ramp_$corner.dat]' using 1:3 with linespoints title '[string map {_ \\\\_} $corner]'"
+    lappend transfer_lines "'[file join $data ramp_$corner.dat]' using 1:2 with linespoints title '[string map {_ \\_} $corner]'"
+    lappend inl_lines "'[file join $data ramp_$corner.dat]' using 1:3 with linespoints title '[string map {_ \\_} $corner]'"
     source_of ramp_$corner $log
 }
 draw ramp_transfer "
@@ -234,7 +248,7 @@ foreach corner {typical slow_hot} {
         }
         set file [file join $data sweep_${corner}_$name.dat]
         runs::write $file [join [lsort -real -index 0 $lines] \n]
-        lappend plot_lines "'$file' using 1:2 with linespoints title '[string map {_ \\\\_} $corner], $name'"
+        lappend plot_lines "'$file' using 1:2 with linespoints title '[string map {_ \\_} $corner], $name'"
     }
     source_of settling_sweep_$corner [file join $sweep $corner]
 }
