@@ -6,6 +6,7 @@ set blocks_directory [file dirname [file normalize [info script]]]
 source [file join $blocks_directory runs.tcl]
 source [file join $blocks_directory trim.tcl]
 source [file join $blocks_directory noise.tcl]
+source [file join $blocks_directory linearity.tcl]
 unset blocks_directory
 
 namespace eval blocks {
@@ -55,9 +56,7 @@ proc blocks::read_waveform {path} {
     if {![file readable $path]} {
         error "blocks: no waveform $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [runs::contents $path]
 
     set names {}
     set rows 0
@@ -279,19 +278,11 @@ proc blocks::settling_tau {times values start stop final} {
     if {[llength $xs] < 5} {
         error "blocks: only [llength $xs] samples of the settling tail"
     }
-    set count [llength $xs]
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx == 0 || $sxy >= 0} {
+    set slope [lindex [linearity::fit $xs $ys] 0]
+    if {$slope >= 0} {
         error "blocks: the settling tail does not decay"
     }
-    return [expr {-$sxx / $sxy}]
+    return [expr {-1.0 / $slope}]
 }
 
 # Error left after a track, slewing while the error exceeds slew x tau and
