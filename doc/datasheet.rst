@@ -484,9 +484,12 @@ conversion.
 
 The model converts a 4096-sample coherent sine (819 cycles, 0.99976 MHz, at
 -2 dBFS of the 1.0 V span around 0.575 V) for its SNDR, and it converts the
-DC set on its own and the transistors convert it in the same run: 0.15,
-0.99 and 1.0 V and three inputs a quarter LSB apart around each of the
-model's transitions at 1/4, 1/2 and 3/4 of the scale. The codes agree
+DC set, which the transistors convert in the same bench: 0.15, 0.99 and
+1.0 V and three inputs a quarter LSB apart around each of the model's
+transitions at 1/4, 1/2 and 3/4 of the scale. The transistors convert the
+set in four runs side by side (the range ends, then the three inputs
+around each transition), each from its own power-up, and the model
+converts the same four lists, each from its own reset. The codes agree
 within 1 LSB at every corner. The model's transitions lie about half an LSB
 from the transistors', because the model takes VCM from the operating
 point without the comparator's kick during the decisions.

@@ -54,9 +54,67 @@ proc convert {name params inputs} {
 }
 
 # ----------------------------------------------------------------------------
+# DC set on the transistors, control co-simulated
+# ----------------------------------------------------------------------------
+# The DC set converts in four runs at once, each from its own power-up: the
+# range ends (0.15, 0.99 and 1.0 V), which need no model and start beside
+# the block simulations, and the three inputs around each transition. The
+# model converts the same four lists, each from its own reset, so that each
+# conversion follows the same input on both. Four runs instead of one cost
+# three more power-ups, and shorten the bench, which a fault reruns at every
+# corner, from about 4.6 to about 2.3 minutes at typical.
+#
+# Conversion n tracks from 7.0 us + n x 200 ns and samples 50 ns later. The
+# input moves to its next level as each track starts. VCM, behind 250 kOhm
+# and 4 pF, is kicked by the supplies' rise and was still 1.5 mV high at
+# 2 us at fast_cold, which moved the codes by up to 2 LSB against the model,
+# so these runs start their conversions later than the other converter
+# decks.
+
+proc dc_start {name inputs} {
+    set count [llength $inputs]
+    set points [list 0 [lindex $inputs 0]]
+    for {set index 1} {$index < $count} {incr index} {
+        set start [expr {$::first_conversion + $index * 200e-9}]
+        lappend points $start [lindex $inputs [expr {$index - 1}]] \
+            [expr {$start + 1e-9}] [lindex $inputs $index]
+    }
+    set stop [expr {$::first_conversion + $count * 200e-9 + 100e-9}]
+    set deck [runs::deck "$name.sp   converter on part of the DC set of the model" $::vdd $::vddh [list \
+        "vin_steps vin_source 0 pwl([join $points { }])" \
+        [runs::include benches/converter.inc] \
+        ".param first_conversion = $::first_conversion" \
+        [runs::include spice/channel.spice] \
+        [runs::include spice/rivet_analog.spice] \
+        [runs::include_kit_cells] \
+        ".model control d_cosim simulation=\"[file join $::root build logic sar_ctrl_cosim.so]\" delay=250p" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)" \
+        "tran 1n $stop" \
+        [runs::conversion_loop $count] \
+        ".endc" \
+    ] ]
+    return [list [runs::start $name $deck] $count]
+}
+
+proc dc_codes {started} {
+    lassign $started run count
+    runs::finish $run
+    set name [lindex $run 0]
+    set records [conversions::read [file join $::work $name.log] $count \
+        [expr {$::first_conversion + 50e-9}] 200e-9]
+    return [dict get $records codes]
+}
+
+# ----------------------------------------------------------------------------
 # Block simulations
 # ----------------------------------------------------------------------------
+# The range ends of the DC set, which need no model, start first and run
+# beside them.
 
+set range_ends [lindex [agreement::dc_runs {} $lsb] 0]
+set dc_started [list [dc_start model_dc_ends $range_ends]]
 set blocks [blocks::simulate $vdd $vddh $seed]
 set parameters [dict get $blocks params]
 set noisy [file join $work model.params]
@@ -89,45 +147,24 @@ foreach code {256 512 768} {
     }
     lappend transitions [agreement::transition $fine [convert fine_$code $quiet $fine] $code]
 }
-set dc_inputs [agreement::dc_set $transitions $lsb]
 
 # ----------------------------------------------------------------------------
-# DC set on the transistors, control co-simulated
+# DC set, the runs around the transitions beside each other
 # ----------------------------------------------------------------------------
-# Conversion n tracks from 7.0 us + n x 200 ns and samples 50 ns later. The
-# input moves to its next level as each track starts. VCM, behind 250 kOhm
-# and 4 pF, is kicked by the supplies' rise and was still 1.5 mV high at
-# 2 us at fast_cold, which moved the codes by up to 2 LSB against the model,
-# so this run starts its conversions later than the other converter decks.
 
-set count [llength $dc_inputs]
-set points [list 0 [lindex $dc_inputs 0]]
-for {set index 1} {$index < $count} {incr index} {
-    set start [expr {$first_conversion + $index * 200e-9}]
-    lappend points $start [lindex $dc_inputs [expr {$index - 1}]] \
-        [expr {$start + 1e-9}] [lindex $dc_inputs $index]
+set dc_runs [agreement::dc_runs $transitions $lsb]
+foreach group [lrange $dc_runs 1 end] code {256 512 768} {
+    lappend dc_started [dc_start model_dc_$code $group]
 }
-set stop [expr {$first_conversion + $count * 200e-9 + 100e-9}]
-
-set deck [runs::deck "model_dc.sp   converter on the DC set of the model" $vdd $vddh [list \
-    "vin_steps vin_source 0 pwl([join $points { }])" \
-    [runs::include benches/converter.inc] \
-    ".param first_conversion = $first_conversion" \
-    [runs::include spice/channel.spice] \
-    [runs::include spice/rivet_analog.spice] \
-    [runs::include_kit_cells] \
-    ".model control d_cosim simulation=\"[file join $root build logic sar_ctrl_cosim.so]\" delay=250p" \
-    ".control" \
-    "set num_threads=1" \
-    "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)" \
-    "tran 1n $stop" \
-    [runs::conversion_loop $count] \
-    ".endc" \
-] ]
-runs::simulate model_dc $deck
-set records [conversions::read [file join $work model_dc.log] $count [expr {$first_conversion + 50e-9}] 200e-9]
-set transistor_codes [dict get $records codes]
-set model_codes [convert dc_set $quiet $dc_inputs]
+set dc_inputs {}
+set transistor_codes {}
+set model_codes {}
+foreach group $dc_runs started $dc_started {
+    set name [lindex $started 0 0]
+    lappend dc_inputs {*}$group
+    lappend transistor_codes {*}[dc_codes $started]
+    lappend model_codes {*}[convert $name $quiet $group]
+}
 
 # ----------------------------------------------------------------------------
 # Model transfer and sine

@@ -25,6 +25,22 @@ test dc-set-bad-lsb {a negative LSB fails} -body {
     agreement::dc_set {0.5} -0.001
 } -returnCodes error -match glob -result {*not a positive number*}
 
+test dc-runs-groups {the range ends make the first run, then one run per transition in ascending order} -body {
+    lmap run [agreement::dc_runs {0.8 0.3} 0.001] {lmap input $run {format %.5f $input}}
+} -result {{0.15000 0.99000 1.00000} {0.29975 0.30000 0.30025} {0.79975 0.80000 0.80025}}
+
+test dc-runs-quarter-scale {a doubled LSB doubles the spacing within a run} -body {
+    lmap input [lindex [agreement::dc_runs {0.5} 0.002] 1] {format %.4f $input}
+} -result {0.4995 0.5000 0.5005}
+
+test dc-runs-bad-transition {a transition that is not a number fails} -body {
+    agreement::dc_runs {0.3 x} 0.001
+} -returnCodes error -match glob -result {*transition 'x' is not a number*}
+
+test dc-runs-bad-lsb {a zero LSB fails} -body {
+    agreement::dc_runs {0.5} 0
+} -returnCodes error -match glob -result {*not a positive number*}
+
 # ----------------------------------------------------------------------------
 # Transition
 # ----------------------------------------------------------------------------

@@ -3,26 +3,41 @@
 # ============================================================================
 
 namespace eval agreement {
-    namespace export dc_set transition code_error sine_inputs read_codes
+    namespace export dc_runs dc_set transition code_error sine_inputs read_codes
 }
 
-# DC set of the agreement figure: the range ends and three inputs a quarter
-# LSB apart around each given transition, in ascending order so that the
-# driver never steps across the whole range between conversions
-proc agreement::dc_set {transitions lsb} {
+# DC set of the agreement figure, as the runs that convert it: the range
+# ends first, then the three inputs a quarter LSB apart around each given
+# transition, one run for each transition in ascending order. Each run
+# ascends, so that the driver never steps across the whole range between
+# conversions of a run.
+proc agreement::dc_runs {transitions lsb} {
     if {![string is double -strict $lsb] || $lsb <= 0} {
         error "agreement: LSB '$lsb' is not a positive number"
     }
-    set inputs {0.15 0.99 1.0}
+    set runs [list {0.15 0.99 1.0}]
+    foreach transition [lsort -real [check_transitions $transitions]] {
+        set group {}
+        foreach quarter {-1 0 1} {
+            lappend group [expr {$transition + 0.25 * $quarter * $lsb}]
+        }
+        lappend runs $group
+    }
+    return $runs
+}
+
+# The whole DC set in ascending order
+proc agreement::dc_set {transitions lsb} {
+    return [lsort -real [concat {*}[dc_runs $transitions $lsb]]]
+}
+
+proc agreement::check_transitions {transitions} {
     foreach transition $transitions {
         if {![string is double -strict $transition]} {
             error "agreement: transition '$transition' is not a number"
         }
-        foreach quarter {-1 0 1} {
-            lappend inputs [expr {$transition + 0.25 * $quarter * $lsb}]
-        }
     }
-    return [lsort -real $inputs]
+    return $transitions
 }
 
 # Input at which the codes of a sweep first reach code. inputs ascend and
