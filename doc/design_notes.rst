@@ -520,6 +520,51 @@ after the first sample, with KLU as in every settle run. The step is
 larger than the specified 0.5 V, so no row covers it, and the datasheet
 curve leaves that point out and says so.
 
+11.6 CI time, bench by bench
+----------------------------
+
+Each bench was timed alone (signoff sim, with the bench's own runs side
+by side where it has several): one adc_ramp run at typical 6.5 CPU-minutes
+(24 conversions of about 13 s and a 2 us power-up of 12 s); the 30 trim
+samples 38 CPU-minutes in 5.2 minutes (61 s a sample alone, of which about
+2 s a decision); the eight settle runs at slow_hot 6.0 CPU-minutes (45 s a
+run, about a third of its time points in the power-up); one model run at
+typical 4.6 minutes, 236 s of it in the DC set run. Eight copies of one
+converter run side by side took 55 CPU-seconds each against 48 alone, and
+sixteen copies 71 to 73, so the runs pay about 15% for sharing the eight
+cores and about 50% more once twice as many runs as cores share them. The
+da3cf6e run had up to twenty runs at once while the model benches started
+their block simulations and the adc_sine bench its logic run.
+
+The CI run of 10f4568 converted the model's DC set in four runs side by
+side (the range ends beside the block simulations, then one run for each
+transition): 32.7 minutes and 197 CPU-minutes, with 121 s of time stolen by
+the host over the whole run. It failed model_agreement at slow_hot by 2 LSB,
+because the run of the range ends stepped from 0.15 to 0.99 V between two
+conversions, which the set's ascending order had avoided, and with it the
+CDAC fault, which needs that row to pass without the fault. The sign-off
+reruns the fault's model bench two corners at a time, and there one run
+waited 4 minutes on its pipe: the bench read its runs' output one after
+another, and a run that had written 64 KiB stopped until its turn came. The
+spec runs took 23.0 minutes, set by adc_sine (one run of 22.8 minutes).
+
+Changes: the command benches' runs write their own logs (ngspice -o), so
+no run waits for its reader; the DC set converts in three runs side by
+side, the ascending set cut before the second and third transitions, the
+model converting the same three lists (1 LSB at slow_hot, 131 s and 324
+CPU-seconds against 274 s alone before); the sine record converts in two
+halves side by side, the second from 7 us with a lead-in conversion of
+sample 31, and the logic power run follows them instead of running beside
+them.
+
+An operating-point start of the DC set was tried again: d_cosim sets every
+output to zero when it starts, so the operating point has the switch open
+and every bit low. It converged at typical, with the same twelve codes as
+the 7 us power-up, and failed at slow_cold and fast_cold (gmin and source
+stepping failed, with and without KLU). With the control's outputs replaced
+by sources at their reset levels the slow_cold point converged, so the
+zero outputs are the cause. It was not kept.
+
 12 Model
 ========
 

@@ -56,13 +56,13 @@ proc convert {name params inputs} {
 # ----------------------------------------------------------------------------
 # DC set on the transistors, control co-simulated
 # ----------------------------------------------------------------------------
-# The DC set converts in four runs at once, each from its own power-up: the
-# range ends (0.15, 0.99 and 1.0 V), which need no model and start beside
-# the block simulations, and the three inputs around each transition. The
-# model converts the same four lists, each from its own reset, so that each
-# conversion follows the same input on both. Four runs instead of one cost
-# three more power-ups, and shorten the bench, which a fault reruns at every
-# corner, from about 4.6 to about 2.3 minutes at typical.
+# The DC set converts in three runs side by side, each from its own
+# power-up: 0.15 V and the inputs around the first transition, those around
+# the second, and those around the third with 0.99 and 1.0 V. The model
+# converts the same three lists, each from its own reset, so that each
+# conversion follows the same input on both. Three runs in place of one
+# cost two more power-ups, and shorten the bench, which a fault reruns at
+# every corner, by about half.
 #
 # Conversion n tracks from 7.0 us + n x 200 ns and samples 50 ns later. The
 # input moves to its next level as each track starts. VCM, behind 250 kOhm
@@ -110,11 +110,7 @@ proc dc_codes {started} {
 # ----------------------------------------------------------------------------
 # Block simulations
 # ----------------------------------------------------------------------------
-# The range ends of the DC set, which need no model, start first and run
-# beside them.
 
-set range_ends [lindex [agreement::dc_runs {} $lsb] 0]
-set dc_started [list [dc_start model_dc_ends $range_ends]]
 set blocks [blocks::simulate $vdd $vddh $seed]
 set parameters [dict get $blocks params]
 set noisy [file join $work model.params]
@@ -149,11 +145,12 @@ foreach code {256 512 768} {
 }
 
 # ----------------------------------------------------------------------------
-# DC set, the runs around the transitions beside each other
+# DC set, its three runs side by side
 # ----------------------------------------------------------------------------
 
 set dc_runs [agreement::dc_runs $transitions $lsb]
-foreach group [lrange $dc_runs 1 end] code {256 512 768} {
+set dc_started {}
+foreach group $dc_runs code {256 512 768} {
     lappend dc_started [dc_start model_dc_$code $group]
 }
 set dc_inputs {}

@@ -11,43 +11,90 @@ source [file join $root scripts lib runs.tcl]
 # Record
 # ----------------------------------------------------------------------------
 # 64 samples hold 13 cycles at 5 MS/s (1.015625 MHz). The sine sits at
-# -2 dBFS of the 1.0 V span around 0.575 V.
+# -2 dBFS of the 1.0 V span around 0.575 V. Sample n is taken at
+# 2.05 us + n x 200 ns of the sine that starts at 0 s.
 
 set samples      64
 set cycles       13
 set rate         5e6
+set period       [expr {1.0 / $rate}]
 set frequency    [expr {$cycles * $rate / $samples}]
 set amplitude    [expr {0.5 * pow(10.0, -2.0 / 20.0)}]
-set first_sample 2.05e-6
-set window_start 2e-6
-set window_end   [expr {$window_start + $samples / $rate}]
-set stop         [expr {$window_end + 100e-9}]
+set record_start 2e-6
 set vdd          $env(SIGNOFF_VDD)
 set vddh         $env(SIGNOFF_VDDH)
+set directory    $env(SIGNOFF_DIR)
 
 # ----------------------------------------------------------------------------
-# Converter on transistors, control co-simulated
+# Converter on transistors, control co-simulated, in two halves
 # ----------------------------------------------------------------------------
+# The record converts in two runs side by side. The first half (samples 0
+# to 31) starts at 2 us, as a single run of the whole record would. The
+# second half converts sample 31 again as a lead-in, which is left out, so
+# that sample 32 follows the same input as in one run, and starts its
+# conversions at 7 us, where VCM has settled from the supplies' rise as it
+# has by sample 32 of one run. Its sine is shifted so that each sample sees
+# the same input. Power is averaged over the 32 judged conversions of each
+# half.
 
-set deck [runs::deck "adc_sine.sp   converter on a -2 dBFS sine" $vdd $vddh [list \
-    "vin_sine vin_source 0 sin(0.575 $amplitude $frequency 0 0 0)" \
-    [runs::include benches/converter.inc] \
-    [runs::include spice/channel.spice] \
-    [runs::include spice/rivet_analog.spice] \
-    [runs::include_kit_cells] \
-    ".model control d_cosim simulation=\"[file join $root build logic sar_ctrl_cosim.so]\" delay=250p" \
-    ".control" \
-    "set num_threads=1" \
-    "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvddh) i(vvdd)" \
-    "tran 1n $stop" \
-    [runs::power_measures $window_start $window_end] \
-    [runs::conversion_loop $samples] \
-    ".endc" \
-] ]
-set converter_run [runs::start adc_sine $deck]
+proc half_deck {name first_conversion lead first_index count} {
+    global samples amplitude frequency period vdd vddh root
+    set shift [expr {($first_index - $lead) * $period + $::record_start - $first_conversion}]
+    set phase [expr {fmod(360.0 * $frequency * $shift, 360.0)}]
+    set window_start [expr {$first_conversion + $lead * $period}]
+    set window_end [expr {$window_start + $count * $period}]
+    set conversions [expr {$lead + $count}]
+    set stop [expr {$first_conversion + $conversions * $period + 100e-9}]
+    return [runs::deck "$name.sp   converter on a -2 dBFS sine, samples $first_index to [expr {$first_index + $count - 1}]" $vdd $vddh [list \
+        "vin_sine vin_source 0 sin(0.575 $amplitude $frequency 0 0 $phase)" \
+        [runs::include benches/converter.inc] \
+        ".param first_conversion = $first_conversion" \
+        [runs::include spice/channel.spice] \
+        [runs::include spice/rivet_analog.spice] \
+        [runs::include_kit_cells] \
+        ".model control d_cosim simulation=\"[file join $root build logic sar_ctrl_cosim.so]\" delay=250p" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvddh) i(vvdd)" \
+        "tran 1n $stop" \
+        [runs::power_measures $window_start $window_end] \
+        [runs::conversion_loop $conversions] \
+        ".endc" \
+    ] ]
+}
+
+set half [expr {$samples / 2}]
+set halves [list \
+    [list adc_sine_first  2e-6 0 0 $half] \
+    [list adc_sine_second 7e-6 1 $half $half]]
+set started {}
+foreach entry $halves {
+    lassign $entry name first_conversion lead first_index count
+    lappend started [runs::start $name [half_deck $name $first_conversion $lead $first_index $count]]
+}
+foreach run $started {
+    runs::finish $run
+}
+
+set codes {}
+set power_vddh 0.0
+set power_vdd 0.0
+foreach entry $halves {
+    lassign $entry name first_conversion lead first_index count
+    set log [file join $directory $name.log]
+    set records [conversions::read $log [expr {$lead + $count}] [expr {$first_conversion + 50e-9}] $period]
+    lappend codes {*}[lrange [dict get $records codes] $lead end]
+    lassign [runs::power_read $log $vdd $vddh] vddh_part vdd_part
+    set power_vddh [expr {$power_vddh + $vddh_part / [llength $halves]}]
+    set power_vdd [expr {$power_vdd + $vdd_part / [llength $halves]}]
+}
+if {[llength $codes] != $samples} {
+    error "adc_sine: [llength $codes] codes for $samples samples"
+}
+set sndr [spectrum::sndr_db $codes $cycles]
 
 # ----------------------------------------------------------------------------
-# Synthesized control on kit cells, two conversions, run alongside
+# Synthesized control on kit cells, two conversions, after the halves
 # ----------------------------------------------------------------------------
 
 set logic_end [expr {100e-9 + 32 * 12.5e-9}]
@@ -62,14 +109,8 @@ set deck [runs::deck "sar_power.sp   synthesized control on kit cells" $vdd $vdd
     [runs::power_measures 100e-9 $logic_end] \
     ".endc" \
 ] ]
-set logic_run [runs::start sar_power $deck]
-runs::finish $converter_run
-runs::finish $logic_run
-
-set records [conversions::read [file join $env(SIGNOFF_DIR) adc_sine.log] $samples $first_sample [expr {1.0 / $rate}]]
-set sndr [spectrum::sndr_db [dict get $records codes] $cycles]
-lassign [runs::power_read [file join $env(SIGNOFF_DIR) adc_sine.log] $vdd $vddh] power_vddh power_vdd
-lassign [runs::power_read [file join $env(SIGNOFF_DIR) sar_power.log] $vdd $vddh] - power_logic
+runs::simulate sar_power $deck
+lassign [runs::power_read [file join $directory sar_power.log] $vdd $vddh] - power_logic
 
 # ----------------------------------------------------------------------------
 # Figures

@@ -25,13 +25,25 @@ test dc-set-bad-lsb {a negative LSB fails} -body {
     agreement::dc_set {0.5} -0.001
 } -returnCodes error -match glob -result {*not a positive number*}
 
-test dc-runs-groups {the range ends make the first run, then one run per transition in ascending order} -body {
+test dc-runs-groups {one run per transition in ascending order, the range ends leading and closing} -body {
     lmap run [agreement::dc_runs {0.8 0.3} 0.001] {lmap input $run {format %.5f $input}}
-} -result {{0.15000 0.99000 1.00000} {0.29975 0.30000 0.30025} {0.79975 0.80000 0.80025}}
+} -result {{0.15000 0.29975 0.30000 0.30025} {0.79975 0.80000 0.80025 0.99000 1.00000}}
+
+test dc-runs-middle {a middle transition makes a run of its three inputs alone} -body {
+    lmap run [agreement::dc_runs {0.5 0.25 0.75} 0.002] {llength $run}
+} -result {4 3 5}
 
 test dc-runs-quarter-scale {a doubled LSB doubles the spacing within a run} -body {
-    lmap input [lindex [agreement::dc_runs {0.5} 0.002] 1] {format %.4f $input}
+    lmap input [lrange [lindex [agreement::dc_runs {0.5} 0.002] 0] 1 3] {format %.4f $input}
 } -result {0.4995 0.5000 0.5005}
+
+test dc-runs-none {without transitions the range ends make one run} -body {
+    agreement::dc_runs {} 0.001
+} -result {{0.15 0.99 1.0}}
+
+test dc-runs-join {read one after another, the runs give the set} -body {
+    string equal [concat {*}[agreement::dc_runs {0.7 0.2} 0.001]] [agreement::dc_set {0.2 0.7} 0.001]
+} -result 1
 
 test dc-runs-bad-transition {a transition that is not a number fails} -body {
     agreement::dc_runs {0.3 x} 0.001

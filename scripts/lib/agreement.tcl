@@ -6,16 +6,17 @@ namespace eval agreement {
     namespace export dc_runs dc_set transition code_error sine_inputs read_codes
 }
 
-# DC set of the agreement figure, as the runs that convert it: the range
-# ends first, then the three inputs a quarter LSB apart around each given
-# transition, one run for each transition in ascending order. Each run
-# ascends, so that the driver never steps across the whole range between
-# conversions of a run.
+# DC set of the agreement figure, as the runs that convert it: three inputs
+# a quarter LSB apart around each given transition, one run for each
+# transition in ascending order, with 0.15 V leading the first run and 0.99
+# and 1.0 V closing the last. Read one after another, the runs give the set
+# in ascending order, so that the driver never steps across the whole range
+# between conversions.
 proc agreement::dc_runs {transitions lsb} {
     if {![string is double -strict $lsb] || $lsb <= 0} {
         error "agreement: LSB '$lsb' is not a positive number"
     }
-    set runs [list {0.15 0.99 1.0}]
+    set runs {}
     foreach transition [lsort -real [check_transitions $transitions]] {
         set group {}
         foreach quarter {-1 0 1} {
@@ -23,6 +24,11 @@ proc agreement::dc_runs {transitions lsb} {
         }
         lappend runs $group
     }
+    if {[llength $runs] == 0} {
+        return [list {0.15 0.99 1.0}]
+    }
+    lset runs 0 [linsert [lindex $runs 0] 0 0.15]
+    lset runs end [concat [lindex $runs end] {0.99 1.0}]
     return $runs
 }
 

@@ -87,26 +87,28 @@ proc runs::nodeset {text {leave_out {}}} {
     return [join $lines \n]
 }
 
-# Starts a deck in batch and returns its run; several can run at once
+# Starts a deck in batch and returns its run; several can run at once.
+# ngspice writes its output to the log itself (-o), because a run that
+# writes into a pipe stops once the pipe holds 64 KiB until its reader
+# comes, and the reader waits for the runs one after another.
 proc runs::start {name text} {
     set deck [file join $::env(SIGNOFF_DIR) $name.sp]
     set log [file join $::env(SIGNOFF_DIR) $name.log]
     write $deck $text
-    set pipe [open [list |ngspice -b $deck 2>@1]]
+    file delete $log
+    set pipe [open [list |ngspice -b -o $log $deck 2>@1]]
     return [list $name $pipe $log]
 }
 
 # Waits for a run; any ngspice error voids it
 proc runs::finish {run} {
     lassign $run name pipe log
-    set output [read $pipe]
-    set channel [open $log w]
-    puts -nonewline $channel $output
-    close $channel
+    set banner [read $pipe]
     if {[catch {close $pipe}]} {
         error "runs: ngspice failed on $name.sp, see $log"
     }
-    set line [ngspice::failure $output]
+    set output [contents $log]
+    set line [ngspice::failure "$banner\n$output"]
     if {$line ne ""} {
         error "runs: $name.sp: $line"
     }
