@@ -209,7 +209,7 @@ conversion can therefore start 10 us after VREF and the supplies are up.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit da3cf6e (``signoff run signoff/rivet.toml`` and ``signoff run
+commit 31872b2 (``signoff run signoff/rivet.toml`` and ``signoff run
 signoff/core.toml``). The driver and its bias are simulated from their
 extracted layouts (capacitance only, parallel fingers merged), and the
 switch, array, comparator, level shifters and interface cells from their

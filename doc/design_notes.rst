@@ -565,6 +565,15 @@ stepping failed, with and without KLU). With the control's outputs replaced
 by sources at their reset levels the slow_cold point converged, so the
 zero outputs are the cause. It was not kept.
 
+The clean-clone CI run of 31872b2 with these changes passed both
+sign-offs in 28.6 minutes and 187 CPU-minutes (11162 s user, 59 s system;
+234 s stolen by the host). Its spec runs took 21.8 minutes and the faults
+5.9, the CDAC fault's four model runs 2.4 to 3.3 minutes each. Every
+figure of the run of da3cf6e came out the same, the sine's SNDR (57.91 dB)
+and power (2.0196 mW) from the two halves among them, and model_agreement
+is 1 LSB at every corner. The runs still met up to fifteen ngspice runs on
+the eight cores in the first minutes.
+
 12 Model
 ========
 

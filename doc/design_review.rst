@@ -193,11 +193,14 @@ model was read with it. The findings are in the table below.
        cycles before the first hold, and the monitoring sequence runs at
        typical. The trim node set now leaves out the array's inner nodes
        and the trim-code nodes, and the reported trim figures take fewer
-       bisection steps. Not met: with the model bench and its fault, the
-       run of da3cf6e took 61.7 minutes and 313 CPU-minutes, because every
-       run was two to three times slower than alone (design notes 11.3).
-     - The README's CPU table of each landing's CI run, and the rows
-       cpu_budget and ci_time in the pending list.
+       bisection steps. With the model bench and its fault, the run of
+       da3cf6e took 61.7 minutes and 313 CPU-minutes (design notes 11.3);
+       the command benches' runs now write their own logs, the model's
+       DC set and the sine record convert in parts side by side, and the
+       run of 31872b2 took 28.6 minutes and 187 CPU-minutes (design notes
+       11.6).
+     - The README's CPU table of each landing's CI run; the pending rows
+       cpu_budget and ci_time were removed with the run of 31872b2.
    * - L3
      - The decks included the kit's standard cells from a fixed install
        path.

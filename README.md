@@ -45,7 +45,7 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
 
 Every row of the specification is met, and both sign-offs end in
 `SIGNOFF PASS`. The figures come from one `.ci/run` on a clean clone of
-commit da3cf6e on 2026-12-25 (`signoff run signoff/rivet.toml` and
+commit 31872b2 on 2026-12-26 (`signoff run signoff/rivet.toml` and
 `signoff run signoff/core.toml`). The driver and the bias are simulated
 from their extracted layouts (capacitance only, parallel fingers merged),
 and the switch, CDAC, comparator and level shifters from their schematics
@@ -193,43 +193,51 @@ The sources are laid out as follows.
 
 ## 7 Bench CPU time
 
-The table below gives the time of the runs of each bench in that CI run,
-taken from the file times of each run's folder, so each time runs from the
-run's start to its end and includes any wait for a core. Each ngspice run
-uses one thread, with all 8 cores busy, and the model and adc_sine benches
-each start a second run of their own.
+The table below gives the time of the runs of each bench in the CI run of
+section 2, taken from the file times of each run's folder, so each time
+runs from the run's start to its end and includes any wait for a core.
+Each ngspice run uses one thread. signoff runs eight runs at once; the
+model bench runs its block simulations and then its three DC-set runs side
+by side, and the adc_sine bench its two halves, so up to fifteen ngspice
+runs shared the eight cores in the first minutes, which made those runs
+longer (eight copies of one run side by side take 15% more CPU time each
+than one alone, sixteen about 50% more).
 
 | Bench | Runs | Time of one run | Sum over the runs |
 |---|---|---|---|
-| trim | 30 | 172 to 322 s | 115.3 min |
-| adc_ramp | 4 | 24.2 to 25.4 min | 99.4 min |
-| model | 4 | 12.9 to 17.8 min | 63.5 min |
-| settle | 32 | 68 to 139 s | 53.1 min |
-| adc_sine | 1 | 49.6 min (the control on kit cells runs alongside) | 49.6 min |
-| adc_sequence | 1 | 2.8 min | 2.8 min |
-| loop | 24 | 2 to 9 s | 2.0 min |
-| noise_driver, noise_comparator | 20 | 1 to 19 s | 1.8 min |
-| flow | 1 | 1.5 min | 1.5 min |
-| startup | 8 | 8 to 11 s | 1.2 min |
+| trim | 30 | 68 to 140 s | 46.7 min |
+| adc_ramp | 4 | 10.6 to 12.2 min | 44.8 min |
+| settle | 32 | 35 to 47 s | 21.7 min |
+| adc_sine | 1 | 19.1 min (two halves side by side, then the control on kit cells) | 19.1 min |
+| model | 4 | 222 to 277 s | 17.1 min |
+| adc_sequence | 1 | 2.6 min | 2.6 min |
+| loop | 24 | 2 to 9 s | 1.9 min |
+| noise_driver, noise_comparator | 20 | 1 to 17 s | 1.7 min |
+| flow | 1 | 1.3 min | 1.3 min |
+| startup | 8 | 8 to 10 s | 1.2 min |
 | logic | 1 | under 1 s | 0.0 min |
-| faults: CDAC driver (model, 4 corners) | 4 | 238 to 284 s | 17.1 min |
-| faults: start-up, logic | 9 | 6 to 19 s | 1.3 min |
-| core configuration | 21 | up to 7 s | 1.2 min |
-| total of the runs | | | 410 min |
+| faults: CDAC driver (model, 4 corners, two at a time) | 4 | 2.4 to 3.3 min | 11.5 min |
+| faults: start-up, logic | 9 | up to 10 s | 1.4 min |
+| core configuration | 21 | up to 7 s | 1.4 min |
+| total of the runs | | | 172 min |
 
-`.ci/run` took 61.7 minutes and 313 CPU-minutes in all (its own
-`/usr/bin/time`), against the 30 minutes and about 200 CPU-minutes that CI
-may use. The runs were two to three times slower than alone: a model run
-took 4.5 minutes alone and 13 to 18 minutes in the sign-off, and the same
-trim and ramp runs took 108 to 255 s and 12 to 14 minutes in the run
-before the model (169 CPU-minutes, 28 minutes). Both misses stand in
-`signoff/pending`.
+`.ci/run` took 28.6 minutes and 187 CPU-minutes in all (its own
+`/usr/bin/time`: 11162 s user and 59 s system), against the 30 minutes
+and about 200 CPU-minutes that CI may use; the host took 234 s of the
+eight cores' time during the run (steal time in /proc/stat). The sign-off
+of the macro took 27.7 minutes: 21.8 minutes of spec runs, then 5.9
+minutes of faults. The model bench, its fault and the flow make about a
+quarter of the total (eight model runs at about 324 CPU-seconds each, as
+one run at slow_hot measured alone, and the flow's 1.3 minutes), so the
+benches that came before them took about 143 CPU-minutes, within the 160
+set for them. Design notes 11.6 records the measurements
+behind the changes that brought the run there.
 
 ## 8 Open items
 
 What is not met yet stands in `signoff/pending`, one row each with its
 reason, and CI prints that list after the sign-off. Every row of the
-specification is met, and the open items are CI's CPU time and wall time
-(section 7). The design notes (`doc/design_notes.rst`) keep each design
+specification is met, CI keeps within its time (section 7), and the list
+is empty. The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
