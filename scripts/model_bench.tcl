@@ -80,29 +80,14 @@ proc dc_start {name inputs} {
             [expr {$start + 1e-9}] [lindex $inputs $index]
     }
     set stop [expr {$::first_conversion + $count * 200e-9 + 100e-9}]
-    set deck [runs::deck "$name.sp   converter on part of the DC set of the model" $::vdd $::vddh [list \
-        "vin_steps vin_source 0 pwl([join $points { }])" \
-        [runs::include benches/converter.inc] \
-        ".param first_conversion = $::first_conversion" \
-        [runs::include spice/channel.spice] \
-        [runs::include spice/rivet_analog.spice] \
-        [runs::include_kit_cells] \
-        ".model control d_cosim simulation=\"[file join $::root build logic sar_ctrl_cosim.so]\" delay=250p" \
-        ".control" \
-        "set num_threads=1" \
-        "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)" \
-        "tran 1n $stop" \
-        [runs::conversion_loop $count] \
-        ".endc" \
-    ] ]
-    return [list [runs::start $name $deck] $count]
+    return [runs::start $name [runs::converter_deck \
+        "$name.sp   converter on part of the DC set of the model" $::vdd $::vddh \
+        "vin_steps vin_source 0 pwl([join $points { }])" $::first_conversion $stop $count]]
 }
 
-proc dc_codes {started} {
-    lassign $started run count
+proc dc_codes {run count} {
     runs::finish $run
-    set name [lindex $run 0]
-    set records [conversions::read [file join $::work $name.log] $count \
+    set records [conversions::read [lindex $run 2] $count \
         [expr {$::first_conversion + 50e-9}] 200e-9]
     return [dict get $records codes]
 }
@@ -156,11 +141,10 @@ foreach group $dc_runs code {256 512 768} {
 set dc_inputs {}
 set transistor_codes {}
 set model_codes {}
-foreach group $dc_runs started $dc_started {
-    set name [lindex $started 0 0]
+foreach group $dc_runs run $dc_started {
     lappend dc_inputs {*}$group
-    lappend transistor_codes {*}[dc_codes $started]
-    lappend model_codes {*}[convert $name $quiet $group]
+    lappend transistor_codes {*}[dc_codes $run [llength $group]]
+    lappend model_codes {*}[convert [lindex $run 0] $quiet $group]
 }
 
 # ----------------------------------------------------------------------------

@@ -38,29 +38,18 @@ set directory    $env(SIGNOFF_DIR)
 # half.
 
 proc half_deck {name first_conversion lead first_index count} {
-    global samples amplitude frequency period vdd vddh root
+    global amplitude frequency period vdd vddh
     set shift [expr {($first_index - $lead) * $period + $::record_start - $first_conversion}]
     set phase [expr {fmod(360.0 * $frequency * $shift, 360.0)}]
     set window_start [expr {$first_conversion + $lead * $period}]
     set window_end [expr {$window_start + $count * $period}]
     set conversions [expr {$lead + $count}]
     set stop [expr {$first_conversion + $conversions * $period + 100e-9}]
-    return [runs::deck "$name.sp   converter on a -2 dBFS sine, samples $first_index to [expr {$first_index + $count - 1}]" $vdd $vddh [list \
-        "vin_sine vin_source 0 sin(0.575 $amplitude $frequency 0 0 $phase)" \
-        [runs::include benches/converter.inc] \
-        ".param first_conversion = $first_conversion" \
-        [runs::include spice/channel.spice] \
-        [runs::include spice/rivet_analog.spice] \
-        [runs::include_kit_cells] \
-        ".model control d_cosim simulation=\"[file join $root build logic sar_ctrl_cosim.so]\" delay=250p" \
-        ".control" \
-        "set num_threads=1" \
-        "save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vvddh) i(vvdd)" \
-        "tran 1n $stop" \
-        [runs::power_measures $window_start $window_end] \
-        [runs::conversion_loop $conversions] \
-        ".endc" \
-    ] ]
+    return [runs::converter_deck \
+        "$name.sp   converter on a -2 dBFS sine, samples $first_index to [expr {$first_index + $count - 1}]" \
+        $vdd $vddh "vin_sine vin_source 0 sin(0.575 $amplitude $frequency 0 0 $phase)" \
+        $first_conversion $stop $conversions {i(vvddh) i(vvdd)} \
+        [runs::power_measures $window_start $window_end]]
 }
 
 set half [expr {$samples / 2}]

@@ -148,3 +148,29 @@ proc runs::power_read {log vdd vddh} {
 proc runs::conversion_loop {count} {
     return "let conversions = $count\n[include benches/conversion_loop.ctl]"
 }
+
+# Deck of the whole converter, control co-simulated, that converts count
+# times from first_conversion and prints a line per conversion. source is
+# the line of the input source vin_source; saves adds vectors to those
+# that the conversion lines read, and measures adds lines after the run.
+proc runs::converter_deck {title vdd vddh source first_conversion stop count {saves {}} {measures {}}} {
+    set saved [concat {v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7)
+        v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)} $saves]
+    set body [list \
+        $source \
+        [include benches/converter.inc] \
+        ".param first_conversion = $first_conversion" \
+        [include spice/channel.spice] \
+        [include spice/rivet_analog.spice] \
+        [include_kit_cells] \
+        ".model control d_cosim simulation=\"[file join [pwd] build logic sar_ctrl_cosim.so]\" delay=250p" \
+        ".control" \
+        "set num_threads=1" \
+        "save [join $saved { }]" \
+        "tran 1n $stop"]
+    if {$measures ne ""} {
+        lappend body $measures
+    }
+    lappend body [conversion_loop $count] ".endc"
+    return [deck $title $vdd $vddh $body]
+}
