@@ -572,7 +572,10 @@ sign-offs in 28.6 minutes and 187 CPU-minutes (11162 s user, 59 s system;
 figure of the run of da3cf6e came out the same, the sine's SNDR (57.91 dB)
 and power (2.0196 mW) from the two halves among them, and model_agreement
 is 1 LSB at every corner. The runs still met up to fifteen ngspice runs on
-the eight cores in the first minutes.
+the eight cores in the first minutes. The clean-clone run of 47fcb43,
+whose benches build the same decks through one procedure
+(runs::converter_deck), gave the same table of figures in 28.1 minutes
+and 187.5 CPU-minutes.
 
 12 Model
 ========

@@ -231,7 +231,9 @@ quarter of the total (eight model runs at about 324 CPU-seconds each, as
 one run at slow_hot measured alone, and the flow's 1.3 minutes), so the
 benches that came before them took about 143 CPU-minutes, within the 160
 set for them. Design notes 11.6 records the measurements
-behind the changes that brought the run there.
+behind the changes that brought the run there. A second clean-clone run,
+of commit 47fcb43 (the same decks, built by one procedure), gave the same
+table of figures in 28.1 minutes and 187.5 CPU-minutes.
 
 ## 8 Open items
 
