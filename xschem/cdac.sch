@@ -12,10 +12,10 @@ C {iopin.sym} -380 -290 0 0 {name=p3 lab=vss}
 C {iopin.sym} -380 -260 0 0 {name=p4 lab=top}
 C {opin.sym} -380 -230 0 0 {name=p5 lab=vcm}
 C {ipin.sym} -380 -200 0 0 {name=p6 lab=bit[9:0]}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cb9[511:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cb9[511:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=top}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=plate9}
-T {Cb9[511:0] 1.6e-6 x 1.6e-6: bit 9, 512 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 -60 0 0 0.2 0.2 {}
+T {Cb9[511:0] 1.75e-6 x 1.75e-6: bit 9, 512 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=Mpb9 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u}
 C {lab_pin.sym} 440 -30 0 1 {name=l3 lab=vref}
@@ -48,10 +48,10 @@ C {capa.sym} 2100 0 0 0 {name=Cwb9 value=2f m=1}
 C {lab_pin.sym} 2100 -30 0 1 {name=l19 lab=plate9}
 C {lab_pin.sym} 2100 30 0 1 {name=l20 lab=vss}
 T {Cwb9 2f: wire load estimate} 2140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb8[255:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=Cb8[255:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l21 lab=top}
 C {lab_pin.sym} 0 630 0 1 {name=l22 lab=plate8}
-T {Cb8[255:0] 1.6e-6 x 1.6e-6: bit 8, 256 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 540 0 0 0.2 0.2 {}
+T {Cb8[255:0] 1.75e-6 x 1.75e-6: bit 8, 256 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=Mpb8 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.88p ad=2.28p ps=18.88u pd=14.28u}
 C {lab_pin.sym} 440 570 0 1 {name=l23 lab=vref}
@@ -84,10 +84,10 @@ C {capa.sym} 2100 600 0 0 {name=Cwb8 value=2f m=1}
 C {lab_pin.sym} 2100 570 0 1 {name=l39 lab=plate8}
 C {lab_pin.sym} 2100 630 0 1 {name=l40 lab=vss}
 T {Cwb8 2f: wire load estimate} 2140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Cb7[127:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=Cb7[127:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l41 lab=top}
 C {lab_pin.sym} 0 1230 0 1 {name=l42 lab=plate7}
-T {Cb7[127:0] 1.6e-6 x 1.6e-6: bit 7, 128 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 1140 0 0 0.2 0.2 {}
+T {Cb7[127:0] 1.75e-6 x 1.75e-6: bit 7, 128 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1200 0 0 {name=Mpb7 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44p ad=1.44p ps=9.44u pd=9.44u}
 C {lab_pin.sym} 440 1170 0 1 {name=l43 lab=vref}
@@ -120,10 +120,10 @@ C {capa.sym} 2100 1200 0 0 {name=Cwb7 value=2f m=1}
 C {lab_pin.sym} 2100 1170 0 1 {name=l59 lab=plate7}
 C {lab_pin.sym} 2100 1230 0 1 {name=l60 lab=vss}
 T {Cwb7 2f: wire load estimate} 2140 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=Cb6[63:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=Cb6[63:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l61 lab=top}
 C {lab_pin.sym} 0 1830 0 1 {name=l62 lab=plate6}
-T {Cb6[63:0] 1.6e-6 x 1.6e-6: bit 6, 64 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 1740 0 0 0.2 0.2 {}
+T {Cb6[63:0] 1.75e-6 x 1.75e-6: bit 6, 64 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1800 0 0 {name=Mpb6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=0.57p ps=7.36u pd=3.76u}
 C {lab_pin.sym} 440 1770 0 1 {name=l63 lab=vref}
@@ -156,10 +156,10 @@ C {capa.sym} 2100 1800 0 0 {name=Cwb6 value=2f m=1}
 C {lab_pin.sym} 2100 1770 0 1 {name=l79 lab=plate6}
 C {lab_pin.sym} 2100 1830 0 1 {name=l80 lab=vss}
 T {Cwb6 2f: wire load estimate} 2140 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cb5[31:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=Cb5[31:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 1 {name=l81 lab=top}
 C {lab_pin.sym} 0 2430 0 1 {name=l82 lab=plate5}
-T {Cb5[31:0] 1.6e-6 x 1.6e-6: bit 5, 32 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 2340 0 0 0.2 0.2 {}
+T {Cb5[31:0] 1.75e-6 x 1.75e-6: bit 5, 32 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2400 0 0 {name=Mpb5 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 440 2370 0 1 {name=l83 lab=vref}
@@ -192,10 +192,10 @@ C {capa.sym} 2100 2400 0 0 {name=Cwb5 value=2f m=1}
 C {lab_pin.sym} 2100 2370 0 1 {name=l99 lab=plate5}
 C {lab_pin.sym} 2100 2430 0 1 {name=l100 lab=vss}
 T {Cwb5 2f: wire load estimate} 2140 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=Cb4[15:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=Cb4[15:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2970 0 1 {name=l101 lab=top}
 C {lab_pin.sym} 0 3030 0 1 {name=l102 lab=plate4}
-T {Cb4[15:0] 1.6e-6 x 1.6e-6: bit 4, 16 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 2940 0 0 0.2 0.2 {}
+T {Cb4[15:0] 1.75e-6 x 1.75e-6: bit 4, 16 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 3000 0 0 {name=Mpb4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 440 2970 0 1 {name=l103 lab=vref}
@@ -228,10 +228,10 @@ C {capa.sym} 2100 3000 0 0 {name=Cwb4 value=2f m=1}
 C {lab_pin.sym} 2100 2970 0 1 {name=l119 lab=plate4}
 C {lab_pin.sym} 2100 3030 0 1 {name=l120 lab=vss}
 T {Cwb4 2f: wire load estimate} 2140 2940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3600 0 0 {name=Cb3[7:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3600 0 0 {name=Cb3[7:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3570 0 1 {name=l121 lab=top}
 C {lab_pin.sym} 0 3630 0 1 {name=l122 lab=plate3}
-T {Cb3[7:0] 1.6e-6 x 1.6e-6: bit 3, 8 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 3540 0 0 0.2 0.2 {}
+T {Cb3[7:0] 1.75e-6 x 1.75e-6: bit 3, 8 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 3540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 3600 0 0 {name=Mpb3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 440 3570 0 1 {name=l123 lab=vref}
@@ -264,10 +264,10 @@ C {capa.sym} 2100 3600 0 0 {name=Cwb3 value=2f m=1}
 C {lab_pin.sym} 2100 3570 0 1 {name=l139 lab=plate3}
 C {lab_pin.sym} 2100 3630 0 1 {name=l140 lab=vss}
 T {Cwb3 2f: wire load estimate} 2140 3540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4200 0 0 {name=Cb2[3:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4200 0 0 {name=Cb2[3:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4170 0 1 {name=l141 lab=top}
 C {lab_pin.sym} 0 4230 0 1 {name=l142 lab=plate2}
-T {Cb2[3:0] 1.6e-6 x 1.6e-6: bit 2, 4 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 4140 0 0 0.2 0.2 {}
+T {Cb2[3:0] 1.75e-6 x 1.75e-6: bit 2, 4 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 4140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 4200 0 0 {name=Mpb2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 440 4170 0 1 {name=l143 lab=vref}
@@ -300,10 +300,10 @@ C {capa.sym} 2100 4200 0 0 {name=Cwb2 value=2f m=1}
 C {lab_pin.sym} 2100 4170 0 1 {name=l159 lab=plate2}
 C {lab_pin.sym} 2100 4230 0 1 {name=l160 lab=vss}
 T {Cwb2 2f: wire load estimate} 2140 4140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=Cb1[1:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=Cb1[1:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4770 0 1 {name=l161 lab=top}
 C {lab_pin.sym} 0 4830 0 1 {name=l162 lab=plate1}
-T {Cb1[1:0] 1.6e-6 x 1.6e-6: bit 1, 2 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 4740 0 0 0.2 0.2 {}
+T {Cb1[1:0] 1.75e-6 x 1.75e-6: bit 1, 2 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 4800 0 0 {name=Mpb1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 440 4770 0 1 {name=l163 lab=vref}
@@ -336,10 +336,10 @@ C {capa.sym} 2100 4800 0 0 {name=Cwb1 value=2f m=1}
 C {lab_pin.sym} 2100 4770 0 1 {name=l179 lab=plate1}
 C {lab_pin.sym} 2100 4830 0 1 {name=l180 lab=vss}
 T {Cwb1 2f: wire load estimate} 2140 4740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=Cb0[0:0] model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=Cb0[0:0] model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5370 0 1 {name=l181 lab=top}
 C {lab_pin.sym} 0 5430 0 1 {name=l182 lab=plate0}
-T {Cb0[0:0] 1.6e-6 x 1.6e-6: bit 0, 1 units of 4.1 fF (3.84 area + 0.26 edge), repeated so edge and mismatch scale with weight} 40 5340 0 0 0.2 0.2 {}
+T {Cb0[0:0] 1.75e-6 x 1.75e-6: bit 0, 1 units of 4.87 fF (4.59 area + 0.28 edge), repeated so edge and mismatch scale with weight; the largest unit within 5 pF, sigma 0.57%} 40 5340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 5400 0 0 {name=Mpb0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 440 5370 0 1 {name=l183 lab=vref}
@@ -372,14 +372,14 @@ C {capa.sym} 2100 5400 0 0 {name=Cwb0 value=2f m=1}
 C {lab_pin.sym} 2100 5370 0 1 {name=l199 lab=plate0}
 C {lab_pin.sym} 2100 5430 0 1 {name=l200 lab=vss}
 T {Cwb0 2f: wire load estimate} 2140 5340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6000 0 0 {name=Cdummy model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 6000 0 0 {name=Cdummy model=cap_cmim w=1.75e-6 l=1.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5970 0 1 {name=l201 lab=top}
 C {lab_pin.sym} 0 6030 0 1 {name=l202 lab=vss}
-T {Cdummy 1.6e-6 x 1.6e-6: dummy, one more unit with its plate at VSS} 40 5940 0 0 0.2 0.2 {}
-C {capa.sym} 420 6000 0 0 {name=Cwtop value=150f m=1}
+T {Cdummy 1.75e-6 x 1.75e-6: dummy, one more unit with its plate at VSS} 40 5940 0 0 0.2 0.2 {}
+C {capa.sym} 420 6000 0 0 {name=Cwtop value=200f m=1}
 C {lab_pin.sym} 420 5970 0 1 {name=l203 lab=top}
 C {lab_pin.sym} 420 6030 0 1 {name=l204 lab=vss}
-T {Cwtop 150f: wire load estimate} 460 5940 0 0 0.2 0.2 {}
+T {Cwtop 200f: wire load estimate} 460 5940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 6300 0 0 {name=Rdiv0 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 6270 0 1 {name=l205 lab=vref}
 C {lab_pin.sym} 0 6330 0 1 {name=l206 lab=div0}
