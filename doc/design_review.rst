@@ -39,8 +39,11 @@ The first review produced the findings in the table below.
      - serious
      - Bit k is 2^k repeated unit instances and the dummy one more unit, with
        no m=.
-     - The CDAC generator ``gen_cdac.tcl``, adc_ramp row conversion_ramp;
-       the model rows sndr and model_agreement once the model exists.
+     - The array's device list (``xschem/cdac.cell``), from which
+       ``xschem/gen_schematic.tcl`` writes one unit instance per unit;
+       adc_ramp row conversion_ramp and the model rows sndr and
+       model_agreement, whose DC set steps a quarter LSB around 1/4, 1/2
+       and 3/4 of the scale.
    * - R3
      - A trim step made by unbalancing the load scales with kT/q, so a
        +12 mV sample trimmed at 27 C drifts over a 5.8 mV span.
@@ -56,8 +59,7 @@ The first review produced the findings in the table below.
      - serious
      - Every entry is budgeted at slow_hot with 1 dB of margin (total
        398 uV, 57.0 dB).
-     - Model row sndr at every corner (the model is not built yet and the
-       row is pending).
+     - Model row sndr at every corner.
    * - R5
      - M6 leaves saturation at Vout = 0.15 V and 105 C, so the gain falls to
        61 dB.
@@ -96,8 +98,8 @@ The first review produced the findings in the table below.
        capacitance and leakage. The absolute maximum VIN is 1.32 V.
      - One settle run to and from 1.32 V (make overrange, design notes,
        section 9): at most 1.35 V across an lv gate, and full recovery of
-       the next sample. The README states the absolute maximum, and the
-       datasheet, once written, will carry it in its table.
+       the next sample. The README and the datasheet's absolute maximum
+       ratings state it.
    * - R9
      - The SAR control runs in Verilator and draws no supply current, so
        the power row misses it.
@@ -179,7 +181,7 @@ model was read with it. The findings are in the table below.
        the comparator run at every corner.
      - Rows driver_noise and comparator_noise at every corner, with
        noise_band and resistor_noise guarding the integration; the model
-       row sndr once the model exists.
+       row sndr.
    * - L2
      - CI took 40 minutes and about 250 CPU-minutes, and the long converter
        runs started last.
@@ -278,3 +280,147 @@ model was read with it. The findings are in the table below.
      - core_startup holds the drawn bias with the drawn driver as its load
        (CPB included), and a mirror copy only reads the current.
      - Core row bias_startup at every corner.
+
+5 Review of the third landing
+=============================
+
+The third landing was read as a design review (device lists, layout
+scripts, benches, the datasheet's curves and one clean-clone CI run), with
+extra settle runs at slow_hot for full-range steps and the switch's
+on-resistance at every corner. The findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A full-range step at slow_hot does not settle on the extracted
+       driver. Falling from 1.0 to 0.15 V leaves 2.2 mV at 43 ns and
+       0.86 mV at 50 ns. Rising, the top plate starts to slew 8 ns late,
+       slews at about 27 V/us, overshoots by 19 mV and rings, so the 45 ns
+       sample lands near a zero crossing by chance. The phase margin at
+       fast_cold is 56.4 degrees.
+     - serious
+     - TBD_T1
+     - Rows settling_full_range (0.15 to 1.0 V and back, 45 and 50 ns)
+       and phase_margin_60 (track and hold at 0.15, 0.575 and 1.0 V) at
+       every corner.
+   * - T2
+     - The falling full-range step at slow_hot with a 45 ns track stopped
+       ngspice with "Timestep too small" in a comparator decision during
+       hold, with KLU on, and the settling sweep lost the same point.
+     - serious
+     - TBD_T2
+     - settling_full_range at every corner, and the settling sweep at
+       typical and slow_hot with every point present.
+   * - T3
+     - A clean-clone CI run took 32.8 minutes and 214.6 CPU-minutes, over
+       the 30 minutes and about 200 CPU-minutes that CI may use, before
+       the new rows.
+     - moderate
+     - TBD_T3
+     - The README's CPU table of each landing's CI run.
+   * - T4
+     - The loop, noise_driver, core_gain, settle and adc_ramp benches
+       reached their operating point only through ngspice's transient
+       fallback at some corners, and no bench showed which point its .ac
+       or .noise analysis linearised about.
+     - moderate
+     - TBD_T4
+     - The operating-point figures in each run's log, and design notes
+       11.4.
+   * - T5
+     - The model bench writes its channel, capacitance and comparator
+       decks as Tcl strings, so they cannot be opened and run as decks.
+     - moderate
+     - Not done yet. The decks move to benches/ as plain decks together
+       with the drawn sampling path, and the model's figures must stay the
+       same at every corner.
+     - The model bench's figures at every corner, once the decks move.
+   * - T6
+     - Row R2 named a CDAC generator that the project does not hold, and
+       the reason of row sequence_spread still said that the sequence
+       stops the simulator at typical.
+     - minor
+     - Both corrected. R2 names the array's device list and its schematic
+       writer. sequence_spread gives its corner's real reason.
+     - This table and signoff/rivet.toml, by reading.
+   * - T7
+     - The unit of 1.6 by 1.6 um has a sigma of 0.625%, so the MSB
+       transition's DNL has a sigma of about 0.2 LSB, and no row draws
+       array mismatch.
+     - serious
+     - TBD_T7
+     - Core row cdac_dnl over 30 samples at typical, on the schematic
+       array until it is drawn.
+   * - T8
+     - The array's plate parasitics exist only in an extraction, so today's
+       attenuation, bit weights and top-plate load rest on device
+       capacitance and a wiring estimate.
+     - serious
+     - The top-plate wiring and its shield are budgeted at 0.2 pF (Cwtop),
+       and the array is drawn and extracted in later work.
+     - core_cdac's attenuation figure at every corner now; cdac_dnl and
+       top_settling on the drawn array later (signoff/pending).
+
+6 Review of the plan beyond the specification
+=============================================
+
+The plan for the work beyond the specification was read once by reading
+alone, against the specification, the locked limits, the device lists and
+the benches. The findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - On a rising step the pair's common source follows the output, so
+       the slew is I5/(Cc + C_tail) and I5/Cc = 2 wu/(gm/Id). At a gm/Id
+       of 13 at 105 C the pair gives at most about 52 V/us, and 33 to
+       40 V/us with 0.5 to 1 pF on the tail, so current alone buys no
+       slew.
+     - serious
+     - TBD_P1
+     - settling_full_range and phase_margin_60 at every corner, and the
+       trim rows.
+   * - P2
+     - An onset of 8 ns, 17 ns of slewing and 25 ns of linear settling
+       sum to 50 ns, and the falling error decays with about 7 ns, twice
+       the loop's 1/wc.
+     - serious
+     - TBD_P2
+     - settling_full_range at 45 and 50 ns.
+   * - P3
+     - A bit merged into one larger capacitor keeps its area but not its
+       perimeter, which brings back R2's missing code at the MSB
+       (-1.96 LSB).
+     - serious
+     - TBD_P3
+     - The model bench's bit weights, rows sndr and model_agreement.
+   * - P4
+     - switch_ron on a capacitance-only extraction reads the devices alone
+       and cannot see the contact and strap resistance that the drawing
+       adds.
+     - serious
+     - The switch's row is to be judged on an extraction with resistance
+       once the switch is drawn.
+     - Core row switch_ron, pending until the switch is drawn.
+   * - P5
+     - The drawn top plate had no parasitic budget, and 1.0 V converts only
+       while the attenuation a stays at least 0.9.
+     - serious
+     - The top-plate wiring and shield are budgeted at 0.2 pF, and
+       core_cdac prints a, which must stay at least 0.91 at every corner.
+     - core_cdac's attenuation figure, and conversion_ramp with its last
+       conversion at 1.0 V.
