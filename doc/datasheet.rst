@@ -370,9 +370,13 @@ The project adds rows of its own, given in the next table.
 ===================
 
 The top plate samples VIN while the bottom plates sit at code 512, and the
-array's own parasitic capacitance (0.265 to 0.273 pF, mostly device
-capacitance that moves with the top-plate voltage) attenuates the steps of
-the bottom plates by 0.935 to 0.945. VCM sits at 0.55 VREF, so the
+parasitic capacitance on the top plate attenuates the steps of the bottom
+plates by a = Ct/(Ct + Cp), where Ct is the array of 1024 units. Cp is
+0.316 to 0.318 pF at VCM (the 0.2 pF budget of the top-plate wiring and its
+shield, and device capacitance of the switch and the comparator that moves
+with the top-plate voltage), so a is 0.935 at fast_cold, 0.940 at typical
+and 0.945 at the slow corners. The conversion window reaches 1.0 V while a
+is at least 0.9. VCM sits at 0.55 VREF, so the
 conversion window covers the whole input range with margin at both ends.
 The transfer therefore has a gain error and an offset that a system must
 calibrate, and neither affects SNDR or best-fit INL. The table gives them
@@ -411,6 +415,46 @@ ideal line code = 1024 VIN / VREF, and from the model's own 24-point ramp.
 The input-referred LSB is therefore about 0.92 mV. VIN = 0.15 V converts to
 codes 71 to 78 and VIN = 1.0 V to 1000 to 1005 over the corners. The first
 conversions after power-up read VCM up to 1.5 mV high (section 5).
+
+7.1 Array matching
+------------------
+
+Bit k of the array is made of 2^k units of 1.75 x 1.75 um (4.87 fF, of
+which 0.28 fF is edge capacitance), so the edge term scales with the
+weight and every unit carries its own mismatch. The kit gives a cap_cmim a
+sigma of 1%/sqrt(area in um2), 0.57% for the unit. Because the array is
+binary without redundancy, every code whose lowest zero bit is k has the
+same step, C_k less the sum of the lower bits, and the DNL takes only ten
+values. The step at bit k involves 2^(k+1) - 1 units, so its sigma is
+sqrt(2^(k+1) - 1) times that of one unit: 0.183 LSB at the MSB, 0.129 LSB
+at bit 8 and 0.091 LSB at bit 7.
+
+The yield per part that follows from this mismatch is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Criterion
+     - Margin at the MSB
+     - Loss per part
+     - Yield per part
+   * - no missing code (DNL above -1 LSB at every transition)
+     - 5.5 sigma
+     - 2e-8, from the MSB
+     - above 99.9999%
+   * - DNL within +-0.5 LSB
+     - 2.7 sigma
+     - 0.63% (0.62% MSB, 0.011% bit 8)
+     - 99.4%
+
+The array bench draws this mismatch on every unit. Over its 30 samples at
+typical the largest DNL magnitude was 0.334 LSB, and the sample sigma at
+the MSB transition 0.151 LSB. A fixed set of 30 parts meets 0.5 LSB with a
+probability of 83%. Holding 0.5 LSB at three sigma would need a unit of
+1.92 um and an array of about 6 pF, above the specified size of about 4 pF
+(up to about 5 pF). The figures cover random unit mismatch only, because
+gradients and the wiring of each bottom plate are not known before the
+array is drawn.
 
 8 Offset trim
 =============

@@ -201,6 +201,27 @@ start, as a system does before it enables the macro. The macro therefore
 needs about 10 us from VREF to its first valid conversion, which the
 datasheet must state.
 
+3.4 Unit size and the MSB transition
+------------------------------------
+
+The DNL at the MSB transition is (C9 less the sum of C0 to C8)/LSB - 1. Its
+variance is that of 1023 units, so its sigma is 32 times the unit's: 0.200
+LSB with the first unit of 1.6 um and 0.183 LSB at 1.75 um. Each lower
+transition involves 2^(k+1) - 1 units and has less. The cap_cmim mismatch
+scales the whole device, edge included, by 1%/sqrt(area in um2). At 1.6 um
+a fixed set of 30 samples met the 0.5 LSB row with a probability of only
+68%, so the unit was grown to 1.75 um, the largest within the specified
+array size of up to about 5 pF, where that probability is 83% and the part
+yield 99.4% (datasheet section 7.1). Three sigma would need 1.92 um and
+about 6 pF. The array bench (core_cdac, 30 samples at typical) gave
+0.365 LSB at worst with 1.6 um units and 0.334 LSB at 1.75 um, from the
+same draws.
+
+Each bit repeats its unit, because the edge capacitance (0.28 fF of the
+4.87 fF unit) must scale with the weight. A netlist with one square device
+per bit of the same area gave a DNL of -1.80 LSB at the MSB in core_cdac
+at typical, a missing code, and -1.23 LSB at bit 8.
+
 4 Comparator
 ============
 

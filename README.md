@@ -239,7 +239,10 @@ table of figures in 28.1 minutes and 187.5 CPU-minutes.
 
 What is not met yet stands in `signoff/pending`, one row each with its
 reason, and CI prints that list after the sign-off. Every row of the
-specification is met, CI keeps within its time (section 7), and the list
-is empty. The design notes (`doc/design_notes.rst`) keep each design
+macro's specification is met, and CI keeps within its time (section 7).
+The array's rows of the core configuration (cdac_dnl, and cdac_attenuation
+of the project's own) are met on its schematic by the array bench
+(`benches/core_cdac.sp`) and stay on the list until the array is drawn.
+The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
