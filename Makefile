@@ -11,10 +11,10 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias driver level_shifter sample_switch cdac comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics logic model test conversion signoff clean
+.PHONY: all netlists units schematics logic model test conversion signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists logic model layout extracted
+all: netlists units logic model layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -28,6 +28,15 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+
+# The converter benches take the array with each bit's units merged into
+# one instance by m, which keeps every unit's area and perimeter but gives
+# the bit one mismatch draw. core_cdac, which draws the array's mismatch,
+# simulates every unit.
+units: build/units/cdac.spice
+
+build/units/cdac.spice: build/xschem/cdac.spice scripts/merge_units.tcl scripts/lib/units.tcl
+	tclsh scripts/merge_units.tcl $< $@
 
 # Schematics are written from their device lists, and the driver and the
 # comparator are drawn from theirs; the written ones are committed, and a

@@ -598,6 +598,28 @@ whose benches build the same decks through one procedure
 (runs::converter_deck), gave the same table of figures in 28.1 minutes
 and 187.5 CPU-minutes.
 
+11.7 Merged array units
+-----------------------
+
+Every converter bench carried the array's 1025 units, each a cap_cmim
+subcircuit with its own 55 mOhm resistor and inner node. The converter
+configuration now simulates a copy in which the units of each bit are one
+instance with m = 2^k (``make units``, ``scripts/merge_units.tcl``), while
+the array bench keeps every unit. ngspice honours m on the kit's
+subcircuit: a deck at typical gave 2495.36 fF and 0.107 mOhm for m = 512,
+the same as 512 instances, and 512 times one unit. The merged units keep
+each unit's area and perimeter, but they share one mismatch draw, so a bit
+varies as one unit does. The array bench on the merged copy gave up to
+7.9 LSB of DNL over its 30 samples, so no row that draws the array's
+mismatch at a switching code may use it. The trim bench holds the array at
+its sampling code, where the first decision compares VIN with VCM.
+
+The model bench at typical measured the same bit weights on both netlists
+(within 0.0002 LSB) and the same attenuation (0.94035). One adc_ramp run at
+typical took 430 CPU-seconds with every unit and AFTER_RAMP with the
+merged copy, and one settle run (0.15 to 0.65 V, 45 ns) 42.3 and 36.9
+CPU-seconds, with the same figures.
+
 12 Model
 ========
 

@@ -186,7 +186,7 @@ The sources are laid out as follows.
 | `flow/` | OpenROAD flow configuration and SDC of the SAR control |
 | `model/` | real-number model of the converter around the unchanged SAR control, its runner, the logic testbench and the reset test |
 | `benches/` | ngspice decks and the fixtures that command benches include |
-| `scripts/` | command benches, post scripts, the finger merge, the layout rule script and the Tcl measurement library |
+| `scripts/` | command benches, post scripts, the finger merge, the merge of the array's units, the layout rule script and the Tcl measurement library |
 | `tests/` | tcltest suite, its cases, the GDS case generator and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet with its curves, design review findings, design notes and the layout pictures |
