@@ -15,6 +15,7 @@
 .param step_up=1
 .param step_size=0.5
 .param track_ns=45
+.param trim_code=16
 .param vddh=3.3
 
 * ----------------------------------------------------------------------------
@@ -58,16 +59,27 @@ vsample sample_source 0 pwl(0 0 200n {vdd}
 + {second_read} {vdd} {second_read + 100p} 0)
 xsample sample_d sample_source vbench 0 sg13g2_buf_2
 
-* Array at the sampling code 512, trim at its mid code 16
+* Array at the sampling code 512
 vcode_high code_high 0 pwl(0 0 200n {vdd})
-vtrim_mid  trim_mid  0 pwl(0 0 200n {vdd})
+
+* Trim code, offset binary, 16 at the nominal zero
+.param trim_b4={floor(trim_code / 16)}
+.param trim_b3={floor(trim_code / 8) - 2 * floor(trim_code / 16)}
+.param trim_b2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param trim_b1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_b0={trim_code - 2 * floor(trim_code / 2)}
+vtrim4 trim4 0 pwl(0 0 200n {vdd * trim_b4})
+vtrim3 trim3 0 pwl(0 0 200n {vdd * trim_b3})
+vtrim2 trim2 0 pwl(0 0 200n {vdd * trim_b2})
+vtrim1 trim1 0 pwl(0 0 200n {vdd * trim_b1})
+vtrim0 trim0 0 pwl(0 0 200n {vdd * trim_b0})
 
 * ----------------------------------------------------------------------------
 * Macro analog top, logic side held
 * ----------------------------------------------------------------------------
 * idle_d follows sample_d, so the comparator decides in every hold
 xdut vddh vdd 0 vref vin clk_pin
-+ trim_mid 0 0 0 0
++ trim4 trim3 trim2 trim1 trim0
 + sample_d sample_d code_high 0 0 0 0 0 0 0 0 0
 + dec_d clk_d rivet_analog
 
