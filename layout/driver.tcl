@@ -152,7 +152,7 @@ proc strip_bus_y {cy w index pitch} {
 # Strip vias onto the buses, which run over the fingers in the order given
 proc strip_buses {cx cy w l nf strips order ext {pitch 0.52}} {
     set half   [ring_half $l $nf]
-    set height [expr {$pitch > 0.52 ? 0.2 : 0.29}]
+    set height [expr {$pitch != 0.52 ? 0.2 : 0.29}]
     set index 0
     foreach net $order {
         set y($net) [strip_bus_y $cy $w $index $pitch]
@@ -380,7 +380,7 @@ set pair_l   0.45
 set pair_nf  52
 set stack_ext 1.6
 
-set m5_w        [mos_width sg13_hv_pmos 2 12]
+set m5_w        [mos_width sg13_hv_pmos 2 16]
 set pair_left   [expr {$m5_w + $gap}]
 set pair_cx     [expr {$pair_left + [ring_half $pair_l $pair_nf] + $stack_ext}]
 set stack_last  [strip_x $pair_cx $pair_l $pair_nf $pair_nf]
@@ -403,15 +403,15 @@ foreach {name width space} [list \
     xM8    [mos_width sg13_hv_pmos 0.6 6] $gap \
     xRC    3.0 $gap \
     xMZ    [mos_width sg13_hv_nmos 0.45 2] $gap \
-    xM6    [mos_width sg13_hv_nmos 0.45 35] $gap \
-    xM11   [mos_width sg13_hv_nmos 0.45 2] $gap \
+    xM6    [mos_width sg13_hv_nmos 0.45 25] $gap \
+    xM11   [mos_width sg13_hv_nmos 0.45 1] $gap \
     xM10   [mos_width sg13_hv_nmos 1 1] $gap] {
     set plan_x($name) $x
     set plan_w($name) $width
     set x [expr {$x + $width + $space}]
 }
 set m6_cx   [expr {$plan_x(xM6) + $plan_w(xM6) / 2.0}]
-set m6_half [ring_half 0.45 35]
+set m6_half [ring_half 0.45 25]
 
 # ----------------------------------------------------------------------------
 # Row 3: trim pairs and their switches
@@ -523,13 +523,13 @@ proc row_device {name type w l nf drain gate source bulk {count 1}} {
 
 # M5 hands tail to the pair over a short track
 set m5_cx [expr {$m5_w / 2.0}]
-set m5_half [ring_half 2 12]
-set m5_buses [mos xM5 sg13_hv_pmos 10.33 2 12 $m5_cx [expr {$row_y + [mos_height sg13_hv_pmos 10.33] / 2.0}] \
+set m5_half [ring_half 2 16]
+set m5_buses [mos xM5 sg13_hv_pmos 10.33 2 16 $m5_cx [expr {$row_y + [mos_height sg13_hv_pmos 10.33] / 2.0}] \
     tail pbias vddh vddh]
 drops {pbias vddh tail} [expr {$m5_cx - $m5_half}] [expr {$m5_cx + $m5_half + 0.3}] $m5_buses
 set row_top [expr {$row_y + [mos_height sg13_hv_pmos 10.33]}]
 
-set pair_h [mos_height sg13_hv_pmos 2]
+set pair_h [mos_height sg13_hv_pmos 1.4]
 set input_buses {}
 for {set row 0} {$row < 4} {incr row} {
     set first [expr {$row == 0 || $row == 3 ? "A" : "B"}]
@@ -547,8 +547,8 @@ for {set row 0} {$row < 4} {incr row} {
     }
     lappend gates dummy
     set cy [expr {$row_y + ($row + 0.5) * $pair_h}]
-    lassign [finger_row xpair$row sg13_hv_pmos 2 $pair_l [pair_strips tail $drains] $gates \
-        {fold_b fold_a tail} tail $pair_cx $cy $stack_ext strip 0.755] row_buses
+    lassign [finger_row xpair$row sg13_hv_pmos 1.4 $pair_l [pair_strips tail $drains] $gates \
+        {fold_b fold_a tail} tail $pair_cx $cy $stack_ext strip 0.45] row_buses
     lappend input_buses {*}$row_buses
 }
 set pair_bus_left [expr {$pair_cx - [ring_half $pair_l $pair_nf] - $stack_ext}]
@@ -560,15 +560,15 @@ row_device xM5T sg13_hv_pmos 9.92 2 4 tailx pbias vddh vddh
 
 # M7 lies under M6; M6's drain drop comes down through it, so M7 drops
 # only pbias and vddh, right of M6
-set m7_w    [mos_width sg13_hv_pmos 2 20]
+set m7_w    [mos_width sg13_hv_pmos 2 30]
 set m7_cx   [expr {$plan_x(xM6) - 2.0 + $m7_w / 2.0}]
-set m7_h    [mos_height sg13_hv_pmos 10.87]
+set m7_h    [mos_height sg13_hv_pmos 10.875]
 set m7_buses {}
 for {set i 0} {$i < 2} {incr i} {
-    lappend m7_buses {*}[mos xM7_$i sg13_hv_pmos 10.87 2 20 $m7_cx [expr {$row_y + ($i + 0.5) * $m7_h}] \
+    lappend m7_buses {*}[mos xM7_$i sg13_hv_pmos 10.875 2 30 $m7_cx [expr {$row_y + ($i + 0.5) * $m7_h}] \
         out pbias vddh vddh]
 }
-drops {pbias vddh} [expr {$m6_cx + $m6_half + 1.0}] [expr {$m7_cx + [ring_half 2 20]}] $m7_buses
+drops {pbias vddh} [expr {$m6_cx + $m6_half + 1.0}] [expr {$m7_cx + [ring_half 2 30]}] $m7_buses
 set row_top [expr {max($row_top, $row_y + 2 * $m7_h)}]
 set right_edge [expr {max($right_edge, $m7_cx + $m7_w / 2.0 + $gap)}]
 
@@ -581,17 +581,17 @@ set row_y [channel 2 [expr {$row_top + 1.0}] {tail inp inn tailx pbias vddh vss}
 # Bias devices fill the room left of M3
 set row_top $row_y
 set x 0.0
-row_device xM13  sg13_hv_pmos 3.1 2 2 vcn pbias vddh vddh
-row_device xM12  sg13_hv_nmos 0.7 2 1 vcn vcn   vss  vss
-row_device xM10R sg13_hv_pmos 6.2 2 2 vz  pbias vddh vddh
+row_device xM13  sg13_hv_pmos 6.2 2 2 vcn pbias vddh vddh
+row_device xM12  sg13_hv_nmos 1.07 2 1 vcn vcn   vss  vss
+row_device xM10R sg13_hv_pmos 6.525 2 2 vz  pbias vddh vddh
 
 # M3A/M3B share source and gate, so they interleave as pairs
-set m3_cy [expr {$row_y + [mos_height sg13_hv_nmos 9] / 2.0}]
-lassign [finger_row xM3 sg13_hv_nmos 9 2 \
+set m3_cy [expr {$row_y + [mos_height sg13_hv_nmos 14] / 2.0}]
+lassign [finger_row xM3 sg13_hv_nmos 14 2 \
     [pair_strips vss {fold_a fold_b fold_b fold_a fold_a fold_b fold_b fold_a}] \
     [list dummy {*}[lrepeat 16 {top nbias}] dummy] {vss fold_a fold_b} vss $m3_cx $m3_cy $stack_ext bus 1.5] m3_buses
 drops {nbias vss} [expr {$m3_cx - 10}] [expr {$m3_cx + 10}] $m3_buses
-set row_top [expr {max($row_top, $row_y + [mos_height sg13_hv_nmos 9])}]
+set row_top [expr {max($row_top, $row_y + [mos_height sg13_hv_nmos 14])}]
 
 # Fold straps through the trim row, the pair and M3
 set stack_buses [concat $trim_buses $input_buses $m3_buses]
@@ -628,7 +628,7 @@ set half [ring_half 0.6 6]
 drops {ya xa xb vddh} [expr {$m8_cx - $half}] [expr {$m8_cx + $half}] $m8_buses
 
 # RC stands upright; each end rises to its track on its own side
-set rc_l 34
+set rc_l 23
 set rc_x [snap [expr {$plan_x(xRC) + 1.5}]]
 set row_y $row1_base
 set rc_y [snap [expr {$row_y + $rc_l / 2.0 + 1.0}]]
@@ -643,22 +643,22 @@ foreach net {ya za} sign {1 -1} {
 set row_top [expr {max($row_top, $rc_y + $rc_l / 2.0 + 1.0)}]
 
 set x $plan_x(xMZ)
-set row_y [expr {$row1_top - [mos_height sg13_hv_nmos 3.5]}]
-row_device xMZ sg13_hv_nmos 3.5 0.45 2 cz vz o1 vss
+set row_y [expr {$row1_top - [mos_height sg13_hv_nmos 4.5]}]
+row_device xMZ sg13_hv_nmos 4.5 0.45 2 cz vz o1 vss
 set row_y $row1_base
 
 # M6's drain drop also joins M7's drain buses below
 set m6_buses {}
 for {set i 0} {$i < 2} {incr i} {
-    lappend m6_buses {*}[mos xM6_$i sg13_hv_nmos 14.29 0.45 35 $m6_cx [expr {$row_y + ($i + 0.5) * $m6_h}] \
+    lappend m6_buses {*}[mos xM6_$i sg13_hv_nmos 14.29 0.45 25 $m6_cx [expr {$row_y + ($i + 0.5) * $m6_h}] \
         out o1 vss vss 0.3 [list [expr {$m6_cx - $m6_half - 0.3}] [expr {$m6_cx - $m6_half + 1.6}]]]
 }
 drops {o1 out vss} [expr {$m6_cx - $m6_half}] [expr {$m6_cx + $m6_half}] [concat $m6_buses $m7_buses]
 set row_top [expr {max($row_top, $row_y + 2 * $m6_h)}]
 
 set x $plan_x(xM11)
-row_device xM11 sg13_hv_nmos 14.29 0.45 2 ra ra vss vss
-row_device xM10 sg13_hv_nmos 2     1    1 vz vz ra  vss
+row_device xM11 sg13_hv_nmos 14.29 0.45 1 ra ra vss vss
+row_device xM10 sg13_hv_nmos 1.42  1    1 vz vz ra  vss
 set right_edge [expr {max($right_edge, $x)}]
 
 # Empty tracks keep fold_a, fold_b and o1 apart

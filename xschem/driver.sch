@@ -8,10 +8,12 @@ T {Written by draw_schematic.tcl from driver.draw and the device list driver.cel
 T {driver   unity-gain Miller driver with triode Rz and trim} -4950 -240 0 0 0.4 0.4 {}
 T {PMOS sources at L = 2 um mirror bias MP1 (0.81 uA/um), sinks at L = 2 um mirror bias MN3 (1.67
 uA/um).} 400 960 0 0 0.2 0.2 {}
-T {Sizing at typical: gm6 = 7.5 mS, CL = 4.1 pF + 0.3 pF + 0.8 pF own and inn = 5.2 pF, Cc = 1.74 pF.
-(CL + Cc)/(gm6 Cc) = 0.53 kOhm cancels p2 only for C1 = 0. C1 = 0.9 pF (Cgs6 0.67 pF) moves p2 down,
-so Rz = 1/gm6 + 1/(Cc p2) = 1.1 kOhm, set to 1.17 kOhm by the loop and settle benches. Replica ratio
-M6:M11 = M7:M10R = 35, Rz gm6 = 8.3 to 8.8 over the corners.} 400 1020 0 0 0.2 0.2 {}
+T {Sizing at typical: gm6 = 8.9 mS, CL = 5.0 pF array + 0.32 pF top plate + 0.8 pF own and inn = 6.1
+pF, Cc = 1.74 pF. (CL + Cc)/(gm6 Cc) = 0.51 kOhm cancels p2 only for C1 = 0, and C1 (mostly Cgs6)
+moves p2 down, so Rz is set to 0.85 kOhm (Rz gm6 = 7.6) by the loop and the full-range settle runs:
+a larger Rz leaves a slow doublet in falling steps, a smaller one rings in rising steps. Replica
+ratio M6:M11 = M7:M10R = 50. Slewing is set by the tail through Cc plus M6's Cgd, and by M7 through
+CL plus Cc; the sinks carry the tail and the trim current together.} 400 1020 0 0 0.2 0.2 {}
 C {iopin.sym} -4950 0 0 1 {name=p1 lab=vddh}
 C {iopin.sym} -4950 880 0 1 {name=p2 lab=vss}
 C {ipin.sym} -4570 60 0 0 {name=p3 lab=vref}
@@ -21,19 +23,23 @@ C {opin.sym} 1950 260 0 0 {name=p6 lab=out}
 C {ipin.sym} -4900 200 0 0 {name=p7 lab=pbias}
 C {ipin.sym} -4900 700 0 0 {name=p8 lab=nbias}
 C {ipin.sym} -4750 420 0 0 {name=p9 lab=trim_h[4:0]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 100 0 0 {name=M5 l=2u w=124u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=26.66p ad=23.56p ps=149.8u pd=128.6u hide_texts=true}
-T {M5 124u/2u ng=12
-tail 100 uA, 5 x bias MP1
-density} 212 74 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 220 0 1 {name=M1 l=0.45u w=200u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=38.6p ad=38p ps=242.6u pd=238u hide_texts=true}
-T {M1 200u/0.45u ng=100
-50 uA at 0.25 uA/um, gm/Id 16,
-gm1 0.80 mS} 388 194 0 1 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 220 0 0 {name=M2 l=0.45u w=200u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=38.6p ad=38p ps=242.6u pd=238u hide_texts=true}
-T {M2 200u/0.45u ng=100
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 100 0 0 {name=M5 l=2u w=165.3u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=34.51p ad=31.41p ps=192.6u pd=171.4u hide_texts=true}
+T {M5 165.3u/2u ng=16
+tail 124 uA at 27 C, 92 uA at
+slow_hot: slews the top plate
+at 45 V/us there through Cc
+and M6's Cgd} 212 74 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 220 0 1 {name=M1 l=0.45u w=140u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=27.02p ad=26.6p ps=181.4u pd=178u hide_texts=true}
+T {M1 140u/0.45u ng=100
+62 uA at 0.44 uA/um, gm/Id
+13.7, gm1 0.85 mS; a low gm/Id
+buys slew per unity gain and a
+small tail node} 388 194 0 1 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 220 0 0 {name=M2 l=0.45u w=140u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=27.02p ad=26.6p ps=181.4u pd=178u hide_texts=true}
+T {M2 140u/0.45u ng=100
 matched to M1} 12 194 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 100 0 1 {name=M8A l=0.6u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.1p ad=2.85p ps=31.36u pd=15.76u hide_texts=true}
@@ -53,10 +59,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1180 220 0 0 {name=M9B l=0.45u w=30u ng=4 m=1 mod
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.95p ad=5.7p ps=47.12u pd=31.52u hide_texts=true}
 T {M9B 30u/0.45u ng=4
 PMOS cascode} 1245 194 0 0 0.17 0.17 {}
-C {sg13g2_pr/rppd.sym} 700 360 0 0 {name=RC w=1e-6 l=34e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
-T {RC 1e-6 x 34e-6
-self-bias drop 0.4 V at 50 uA,
-above M8 Vdsat and below Vth} 685 332 0 1 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 700 360 0 0 {name=RC w=1e-6 l=23e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RC 1e-6 x 23e-6
+self-bias drop 0.4 V at 75 uA,
+above M8 Vdsat and below Vth;
+a small RC keeps za's swing in
+slewing short} 685 332 0 1 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 1 {name=M4A l=0.6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=22p ad=19p ps=124.4u pd=103.8u hide_texts=true}
 T {M4A 100u/0.6u ng=10
@@ -66,58 +74,64 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1180 520 0 0 {name=M4B l=0.6u w=100u ng=10 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=22p ad=19p ps=124.4u pd=103.8u hide_texts=true}
 T {M4B 100u/0.6u ng=10
 NMOS cascode} 1245 494 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 760 0 1 {name=M3A l=2u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.38p ad=13.68p ps=93.64u pd=75.04u hide_texts=true}
-T {M3A 72u/2u ng=8
-sink 115 uA (pair 50, trim 15,
-cascode 50), bias MN3 density} 688 734 0 1 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 760 0 0 {name=M3B l=2u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.38p ad=13.68p ps=93.64u pd=75.04u hide_texts=true}
-T {M3B 72u/2u ng=8
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 760 0 1 {name=M3A l=2u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.48p ad=21.28p ps=143.6u pd=115u hide_texts=true}
+T {M3A 112u/2u ng=8
+sink 160 uA, above the whole
+tail plus the whole trim
+current, so no fold node
+starves in slewing} 688 734 0 1 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 760 0 0 {name=M3B l=2u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.48p ad=21.28p ps=143.6u pd=115u hide_texts=true}
+T {M3B 112u/2u ng=8
 matched to M3A} 1212 734 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 330 0 0 {name=M13 l=2u w=6.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.108p ad=1.178p ps=13.76u pd=6.96u hide_texts=true}
-T {M13 6.2u/2u ng=2
-5 uA for vcn} 1005 304 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 440 0 0 {name=M12 l=2u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.238p ad=0.238p ps=2.08u pd=2.08u hide_texts=true}
-T {M12 0.7u/2u ng=1
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 330 0 0 {name=M13 l=2u w=12.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.216p ad=2.356p ps=26.16u pd=13.16u hide_texts=true}
+T {M13 12.4u/2u ng=2
+10 uA, so vcn recovers quickly
+from the fold nodes' swing} 1005 304 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 440 0 0 {name=M12 l=2u w=1.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.3638p ad=0.3638p ps=2.82u pd=2.82u hide_texts=true}
+T {M12 1.07u/2u ng=1
 long diode puts the fold nodes
-near 0.35 V} 1005 414 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1830 100 0 0 {name=M7 l=2u w=435u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=85.91p ad=82.65p ps=472.6u pd=450.2u hide_texts=true}
-T {M7 435u/2u ng=40
-350 uA, 17.5 x bias MP1
-density} 1862 74 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1830 370 0 0 {name=M6 l=0.45u w=1000.3u ng=70 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=194.3p ad=190.1p ps=1056u pd=1027u hide_texts=true}
-T {M6 1000.3u/0.45u ng=70
-0.35 uA/um, weak inversion, 24
-dB at Vds 0.15 V and 105 C;
+near 0.35 V at slow_hot} 1005 414 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1830 100 0 0 {name=M7 l=2u w=652.5u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=127.2p ad=124p ps=697.7u pd=675.3u hide_texts=true}
+T {M7 652.5u/2u ng=60
+489 uA at 27 C, 363 uA at
+slow_hot: (CL + Cc) times 45
+V/us with M6 off} 1862 74 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1830 370 0 0 {name=M6 l=0.45u w=714.5u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=140p ad=135.8p ps=762.7u pd=733.5u hide_texts=true}
+T {M6 714.5u/0.45u ng=50
+0.68 uA/um, gm6 8.9 mS, 24 dB
+at Vds 0.15 V and 105 C; a
+smaller Cgd adds less to Cc;
 14.29 um fingers as M11} 1862 344 0 0 0.17 0.17 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 180 1 0 {name=CC[1:0] model=cap_cmim w=24.04e-6 l=24.04e-6 m=1 spiceprefix=X hide_texts=true}
 T {CC[1:0] 24.04e-6 x 24.04e-6
-Cc 1.74 pF in two units: slew
-100 uA/Cc = 57 V/us, unity
-gain 61 MHz at typical} 1640 196 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1530 250 0 0 {name=MZ l=0.45u w=7u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.38p ad=1.33p ps=15.36u pd=7.76u hide_texts=true}
-T {MZ 7u/0.45u ng=2
-triode Rz, 1.17 kOhm at
-typical} 1565 290 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2130 100 0 0 {name=M10R l=2u w=12.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.216p ad=2.356p ps=26.16u pd=13.16u hide_texts=true}
-T {M10R 12.4u/2u ng=2
-10 uA, M7/35} 2162 74 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2130 260 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
-T {M10 2u/1u ng=1
+Cc 1.74 pF in two units: unity
+gain 65 MHz at typical and 42
+MHz at slow_hot, sampled noise
+141 uV there} 1640 196 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1530 250 0 0 {name=MZ l=0.45u w=9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.06p ad=1.71p ps=19.36u pd=9.76u hide_texts=true}
+T {MZ 9u/0.45u ng=2
+triode Rz, 0.85 kOhm at
+typical, Rz gm6 7.6} 1565 290 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2130 100 0 0 {name=M10R l=2u w=13.05u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.437p ad=2.48p ps=27.46u pd=13.81u hide_texts=true}
+T {M10R 13.05u/2u ng=2
+10 uA, M7/50} 2162 74 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 260 0 0 {name=M10 l=1u w=1.42u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.4828p ad=0.4828p ps=3.52u pd=3.52u hide_texts=true}
+T {M10 1.42u/1u ng=1
 sets the Rz overdrive, same
 source level as MZ} 2195 234 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2130 420 0 0 {name=M11 l=0.45u w=28.58u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.717p ad=5.43p ps=58.52u pd=29.34u hide_texts=true}
-T {M11 28.58u/0.45u ng=2
-M6/35 at M7/35, so ra follows
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 420 0 0 {name=M11 l=0.45u w=14.29u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.859p ad=4.859p ps=29.26u pd=29.26u hide_texts=true}
+T {M11 14.29u/0.45u ng=1
+M6/50 at M7/50, so ra follows
 the o1 level; M6's finger} 2162 394 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -270 100 0 0 {name=M5T l=2u w=39.7u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.52p ad=7.543p ps=61.67u pd=41.22u hide_texts=true}
