@@ -160,6 +160,127 @@ device terminal that it lists for the node. In the driver every such lump
 lands on a source whose bulk is the same net, so it adds no capacitance in
 simulation.
 
+2.10 Full-range steps at slow_hot
+---------------------------------
+
+With the 1.75 um array and the drawn driver of the previous landing, the
+settle bench at slow_hot (full-range steps, 45 ns) left 21.4 mV on the
+rising step, with a 48 mV overshoot, and 1.42 mV on the falling one, and
+the track phase margin at fast_cold fell to 54.4 degrees with the larger
+load. Saving the driver's inner nodes and branch currents in those runs
+showed where the step went:
+
+* The fold sinks carried 78 uA at slow_hot against a tail of 69 uA plus up
+  to 24 uA of trim current. On each step the fold node that takes the
+  whole tail rose to 0.85 V, its input device went into triode and its
+  cascode turned off, and the mirror's gate (za) swung by up to 0.6 V.
+  The current into Cc was then the other sink less its trim share, about
+  47 to 54 uA, not the tail, so both directions slewed at 25 to 31 V/us.
+* On the rising step M7 (242 uA at slow_hot) could drive the top plate,
+  the output node and Cc (7.3 pF) at only 33 V/us, so the output stage
+  was the first limit there.
+* On a rising step the off input device adds its whole gate-to-channel
+  capacitance to the tail, because its bulk is the tail, and M6's Cgd
+  (about 0.3 pF at 1000 um) adds to Cc.
+* After slewing, the error decayed more slowly than 1/wc. The cascode
+  gate vcn sat behind 30 kOhm (M12 at 5 uA) and was kicked by 7 to 70 mV
+  through M4's Cgd, za came back through the 8.8 kOhm self-bias resistor,
+  and a larger Rz leaves a doublet (section 2.3).
+
+The onset of the review's runs (8 ns) was not seen once the array was
+the larger one: the top plate started to move 2 to 3 ns after the input
+step in every run below.
+
+Each attempt below was made on the extracted driver with its devices
+resized in the netlist, and judged by full-range steps at slow_hot (45 and
+50 ns, trim code 16, and 31 on the rising step) and the loop at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Attempt
+     - rising, 45 ns
+     - falling, 45 ns
+     - margin at fast_cold
+     - VDDH current at typical
+   * - 0: drawn driver of the previous landing
+     - 21.4 mV
+     - 1.42 mV
+     - 54.4 deg
+     - 579 uA
+   * - 1: M7 at 1.6 times its current
+     - -0.79 mV
+     - 1.12 mV
+     - 58.3 deg
+     - 780 uA
+   * - 2: also the sinks at 1.5 times, the tail at 1.4 times, vcn at
+       three times its current with a 0.8 pF decoupling capacitor
+     - 0.39 mV
+     - 0.40 mV
+     - 55.8 deg
+     - 894 uA
+   * - 3: the pair at lower gm/Id (140 um), the sinks above the tail and
+       the whole trim current, M7 at 1.5 times, M6 at 714.5 um, Rz and
+       the self-bias resistor lower, vcn at twice its current without the
+       capacitor
+     - 0.37 mV (0.43 at code 31)
+     - 0.28 mV
+     - 62.2 deg
+     - 864 uA
+
+Attempt 2 raised gm1 with the tail at the same pair, so the unity-gain
+frequency at fast_cold reached 108 MHz. In attempt 3 the pair's gm/Id is
+13.7 at 27 C (16 before), and the spread of the unity-gain frequency over
+the corners is 40 to 102 MHz. The vcn capacitor was left out because it
+lengthened vcn's recovery (0.31 against 0.28 mV at 50 ns, falling). A
+pair of 100 um was worse in both directions (0.52 and 0.42 mV), and one of
+170 um better (0.32 and 0.29 mV) but at 59.4 degrees at fast_cold. Rz
+trades the two directions: MZ at 5.5 um gave -0.06 and 0.80 mV, and at
+9 um 0.26 and 0.34 mV in attempt 2's circuit. The trim pairs kept their
+2 um fingers and 32 uA, so their current density is below the pair's and
+the trim step moves slightly (section 10).
+
+Attempt 3 was drawn (the pair on 1.4 um fingers in the same four-row
+common centroid, M5 of 16 fingers, M3 of 14 um fingers, M7 of 60 fingers
+under M6 of 50), passed DRC and LVS, and its extraction gave the figures
+in the table below (settle bench at slow_hot, full-range steps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rising
+     - Falling
+     - Budget
+   * - onset, input step to 2% of the step
+     - 3.0 ns
+     - 2.0 ns
+     - at most 4 ns
+   * - slew on the top plate, 10 to 80%
+     - 35.0 V/us
+     - 45.9 V/us
+     - at least 50 V/us
+   * - overshoot after slewing
+     - 20.0 mV
+     - none
+     - under 5 mV
+   * - time constant fitted to the error from 10 to 0.3 mV
+     - 5.1 ns
+     - 3.5 ns
+     - at most 3.5 ns
+   * - error at 45 ns
+     - 0.377 mV
+     - 0.320 mV
+     - within 0.5 mV
+
+The rows are met with about 0.12 mV to spare, but the rising step misses
+three terms of the budget. Its slew is set by the tail through Cc, M6's
+Cgd and the tail node, and its overshoot by the recovery of the fold node
+and the mirror that slewing leaves behind. A smaller pair would cut the
+tail's capacitance but costs unity gain at slow_hot, and a larger tail
+costs power that the 3.15 mW target no longer holds.
+
 3 CDAC
 ======
 

@@ -306,7 +306,12 @@ on-resistance at every corner. The findings are in the table below.
        sample lands near a zero crossing by chance. The phase margin at
        fast_cold is 56.4 degrees.
      - serious
-     - TBD_T1
+     - The driver was retuned for the 1.75 um array (design notes 2.10): the
+       sinks carry the tail and the whole trim current, the output stage
+       1.5 times its current, the pair a lower gm/Id, and Rz, M6 and the
+       self-bias resistor were resized and redrawn. On the extraction the
+       worst full-range error is 0.377 mV (slow_hot, rising, 45 ns) and
+       the smallest margin 61.5 degrees (fast_cold, track).
      - Rows settling_full_range (0.15 to 1.0 V and back, 45 and 50 ns)
        and phase_margin_60 (track and hold at 0.15, 0.575 and 1.0 V) at
        every corner.
@@ -355,7 +360,11 @@ on-resistance at every corner. The findings are in the table below.
        transition's DNL has a sigma of about 0.2 LSB, and no row draws
        array mismatch.
      - serious
-     - TBD_T7
+     - The unit grew to 1.75 um, the largest within the specified array
+       size of up to about 5 pF, which puts the MSB transition's sigma at
+       0.183 LSB. The datasheet states a yield of 99.4% for 0.5 LSB and
+       above 99.9999% for no missing code. The array bench core_cdac draws
+       every unit's mismatch.
      - Core row cdac_dnl over 30 samples at typical, on the schematic
        array until it is drawn.
    * - T8
@@ -391,7 +400,11 @@ the benches. The findings are in the table below.
        40 V/us with 0.5 to 1 pF on the tail, so current alone buys no
        slew.
      - serious
-     - TBD_P1
+     - The pair's gm/Id was lowered (140 um, 13.7 at 27 C), the tail raised
+       to 124 uA at typical and the sinks above the tail and the whole
+       trim current (design notes 2.10). The rising slew at slow_hot is
+       35 V/us on the extraction, short of the 50 V/us budget, while the
+       rows are met; the trim rows were rerun.
      - settling_full_range and phase_margin_60 at every corner, and the
        trim rows.
    * - P2
@@ -399,14 +412,22 @@ the benches. The findings are in the table below.
        sum to 50 ns, and the falling error decays with about 7 ns, twice
        the loop's 1/wc.
      - serious
-     - TBD_P2
+     - The budget was measured on the extraction at slow_hot (design notes
+       2.10): onset 3.0 and 2.0 ns, slew 35.0 and 45.9 V/us, overshoot
+       20 mV rising, time constants 5.1 and 3.5 ns. The slow falling
+       component came from vcn and za, which now sit at lower impedance.
+       The rising step misses the slew, overshoot and time-constant terms
+       of the budget while meeting the row.
      - settling_full_range at 45 and 50 ns.
    * - P3
      - A bit merged into one larger capacitor keeps its area but not its
        perimeter, which brings back R2's missing code at the MSB
        (-1.96 LSB).
      - serious
-     - TBD_P3
+     - Units are merged only by m, in a generated copy of the array
+       (scripts/merge_units.tcl) that the converter configuration
+       simulates. The model bench measured the same bit weights on both
+       netlists within 0.0002 LSB at typical. core_cdac keeps every unit.
      - The model bench's bit weights, rows sndr and model_agreement.
    * - P4
      - switch_ron on a capacitance-only extraction reads the devices alone
