@@ -10,6 +10,7 @@
 * reference is there from the start.
 
 .include $ROOT/benches/solver.inc
+.include $ROOT/benches/latch_step.inc
 
 .param step_low=0.15
 .param step_up=1

@@ -4,6 +4,7 @@
 
 SIGNOFF_SPEC ?= build/signoff/rivet/spec
 STEP_SIZES   := 0.1,0.2,0.3,0.5,0.7,0.85
+SWEEP_CORES  ?= $(shell nproc)
 
 .PHONY: settling-sweep plots
 
@@ -12,7 +13,7 @@ STEP_SIZES   := 0.1,0.2,0.3,0.5,0.7,0.85
 settling-sweep: all
 	for corner in typical slow_hot; do \
 	    signoff sim signoff/rivet.toml settle --corner $$corner --at step_low=0.15 \
-	        --at step_up=0,1 --at step_size=$(STEP_SIZES) --at track_ns=45 \
+	        --at step_up=0,1 --at step_size=$(STEP_SIZES) --at track_ns=45 -j $(SWEEP_CORES) \
 	        --out build/settling_sweep/$$corner || exit 1; \
 	done
 
