@@ -80,9 +80,20 @@ alter lhold_integ_p = 1g
 alter lhold_integ_n = 1g
 alter lhold_regen_p = 1g
 alter lhold_regen_n = 1g
+
+* Operating point of the held copy, with its tail device found by its
+* connections
+set tail_devices = ( `tclsh $ROOT/scripts/lib/oppoint.tcl cells.spice comparator sg13_lv_nmos clk tail vss xheld` )
 op
 let integ_held = (v(xheld.integ_p) + v(xheld.integ_n)) / 2
+let op_regen_v = (v(xheld.regen_p) + v(xheld.regen_n)) / 2
+let op_tail_ua = 0
+foreach device $tail_devices
+    let op_tail_ua = op_tail_ua + 1e6 * abs(@{$device}[ids])
+end
 echo "integ_held_v = $&integ_held"
+echo "op_regen_v = $&op_regen_v"
+echo "op_tail_ua = $&op_tail_ua"
 noise v(xheld.integ_p, xheld.integ_n) vdiff dec 20 1k $band_high
 let comparator_noise_uv = 1e6 * inoise_total
 echo "comparator_noise_uv = $&comparator_noise_uv"
