@@ -653,6 +653,82 @@ converged directly: at fast_cold and 0.15 V the DC gain in hold (fallback)
 and in track (direct) agree to 94.7085 dB, so the operating points are the
 same.
 
+The .ac and .noise benches now print the operating point that they
+linearise about. The driver benches print op_vin_v, op_out_v and
+op_offset_mv for the driver's input and output, and op_output_ua, the drain
+current of the output stage's M7. M7 is found in the run's netlist by its
+connections (gate on pbias, between out and VDDH), because the extraction
+renames devices. noise_comparator prints op_regen_v and op_tail_ua of its
+held copy, whose levels its sources set.
+
+Direct Newton failed in every driver bench run. The runs in the table below
+also failed gmin and source stepping and took the transient fallback. In a
+loop run at typical, dynamic gmin stepping stalled at 2.1 uS and source
+stepping at 1.6% of the supplies. A node set from the fallback's own
+solution let Newton converge directly, and bisecting that set showed that
+two driver nodes, fold_b and za (the folding node and the gate of the
+self-biased cascode in the PMOS load), were enough. Node sets 0.15 to
+0.5 V away from their values were not, and the values follow the device
+sizes. In hold the top plate also floats, so only leakage set its level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs that fell back
+   * - loop
+     - 1.0 V in track and hold at every corner, hold at 0.15 V at typical,
+       slow_cold and fast_cold, hold at 0.575 V at typical (12 of 24)
+   * - noise_driver
+     - 1.0 V at typical, slow_cold and fast_cold (3 of 16)
+   * - core_gain
+     - 1.0 V at typical, slow_cold and fast_cold (3 of 12)
+   * - noise_comparator
+     - none
+
+Each driver bench now first finds the operating point in track at 0.575 V,
+which converges at every corner, copies nine driver nodes into the start
+parameters of driver_start.inc and resets, so that its own operating point
+starts from them, with the input pair's tail moved by the input. The node
+set is computed in each run, so it moves with a resize of the driver. In
+the loop bench an inductor of 1 TH from out to top holds the top plate at
+the output's level at DC and is open over the sweep. No run of the four
+benches falls back any more (loop, noise_driver and noise_comparator at
+the four corners, core_gain in the core configuration). At 0.15 V the loop
+and core_gain operating points still go through dynamic gmin stepping,
+which completes, and the others converge directly. Phase margin, DC
+gain and unity-gain frequency moved by at most 0.004 deg, 0.003 dB and
+0.035 MHz, and of the noise figures only the top decade's share moved, by
+4e-6 %. The operating points agree
+within the Newton tolerance (0.1 mV at 1 V).
+
+The table below gives the CPU time of each bench at the four corners, with
+two runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before (CPU-s)
+     - After (CPU-s)
+   * - loop
+     - 24
+     - 115.9
+     - 59.0
+   * - noise_driver
+     - 16
+     - 122.5
+     - 32.1
+   * - core_gain
+     - 12
+     - 29.3
+     - 18.6
+   * - noise_comparator
+     - 4
+     - 7.6
+     - 6.5
+
 11.5 Simulator stop in the settling sweep
 -----------------------------------------
 
@@ -740,6 +816,79 @@ The model bench at typical measured the same bit weights on both netlists
 typical took 430 CPU-seconds with every unit and AFTER_RAMP with the
 merged copy, and one settle run (0.15 to 0.65 V, 45 ns) 42.3 and 36.9
 CPU-seconds, with the same figures.
+
+11.8 Simulator stop in a comparator decision
+--------------------------------------------
+
+The falling full-range step of the settle bench (1.0 to 0.15 V, 45 ns
+track) at slow_hot stopped ngspice at 2.10769 us with "Timestep too small"
+and "trouble with node vref", 1.4 ns into the first comparator decision
+after the sample. It stopped at the same time point with the former 1.6 um
+array on every unit and on a copy of it merged by m, and it ran through
+with the 1.75 um array in both forms (1.419 mV). The number of units and
+their 55 mOhm resistors are therefore not the cause. It is the stop that
+section 11.5 records in the settling sweep.
+
+In that decision the latch regenerated with a time constant of about
+85 ps, and the step control had let the step grow to 119 ps. From the last
+good point, steps of 30, 60 and 90 ps converged (each forced by a
+breakpoint, with the waveform unchanged up to that point), while the step
+that ngspice chose, between 110 and 140 ps, did not. For a step near or
+above 1.5 time constants, the second-order Gear step of a growing mode has
+no solution near the last point, so Newton diverged, and the kit's PSP
+models limit no step. With ngdebug set, ngspice then reported the VCM divider's rppd
+resistors beyond their vmax of 9.9e9 V, a zero pivot at the internal node
+of XRdiv18 in KLU's refactorization, and a NaN solution, of which vref is
+the first node in order. Every shorter retry started from that iterate and
+failed again, down to the minimum step of 1e-20 s. The latch nodes carry a
+few fF, whose charge lies below chgtol, so the truncation test let the long
+step through early in the decision.
+
+The settle bench now includes latch_step.inc, a voltage-controlled copy of
+the latch's differential voltage on 1 pF. It loads no node, and from 10 mV
+on its charge is large enough for the relative truncation test, which holds
+each step of a regeneration to about a third of the time constant (48 ps at
+most in the decision above). No tolerance changed. The converter decks do
+not include it, because one adc_ramp run at typical took 9.5% more time
+points with it (71143 against 64944) and 501 against 434 CPU-seconds, with
+the same codes.
+
+The runs below show the stop and the fix, all at the falling 45 ns step at
+slow_hot unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Array
+     - Result
+   * - before the fix
+     - 1.6 um, every unit and merged
+     - stop at 2.10769 us
+   * - before the fix
+     - 1.75 um, every unit and merged
+     - through, 1.419 mV
+   * - before the fix, default sparse solver
+     - 1.6 um, every unit
+     - through
+   * - with latch_step.inc
+     - 1.6 um, every unit and merged
+     - through, 1.730 mV
+   * - with latch_step.inc, 0.15 to 1.0 V and back, 45 and 50 ns, four corners
+     - 1.75 um, merged (16 runs)
+     - every run through
+   * - with latch_step.inc, 0.15 to 1.0 V and back, 45 and 50 ns, four corners
+     - 1.75 um, every unit (16 runs)
+     - every run through, within 0.02 mV of the merged copy
+   * - make settling-sweep, typical and slow_hot
+     - 1.75 um, merged (24 runs)
+     - every point present
+
+The falling and rising 45 ns runs at slow_hot took 46.3 and 43.7
+CPU-seconds with the fix against 49.8 and 45.4 before, with the same
+figures. Other runs shared the host, so these times vary by about 10%, and
+the count of time points is the firmer measure: 6845 and 6856 against 6669
+and 6662, or 2.8% more.
 
 12 Model
 ========
