@@ -34,6 +34,8 @@ xdut vddh vdd 0 vref vin clk_pin
 + sample_d sample_d code_high 0 0 0 0 0 0 0 0 0
 + dec_d clk_d rivet_analog
 
+.include $ROOT/benches/latch_step.inc
+
 * The operating point of the driver failed at some corners and inputs from
 * a zero start. A guess for the trim divider nodes (0.545 and 0.455 V) is enough.
 .nodeset v(xdut.xchannel.xdrv.hi)=0.545 v(xdut.xchannel.xdrv.lo)=0.455

@@ -240,9 +240,13 @@ table of figures in 28.1 minutes and 187.5 CPU-minutes.
 What is not met yet stands in `signoff/pending`, one row each with its
 reason, and CI prints that list after the sign-off. Every row of the
 macro's specification is met, and CI keeps within its time (section 7).
-The array's rows of the core configuration (cdac_dnl, and cdac_attenuation
-of the project's own) are met on its schematic by the array bench
-(`benches/core_cdac.sp`) and stay on the list until the array is drawn.
+The core configuration holds one row on each block still to be drawn.
+The level shifter's, the switch's and the comparator's rows (shifter_delay,
+switch_ron, comparator_noise_drawn) have no bench until their layouts
+exist. The array's rows (cdac_dnl, and cdac_attenuation of the project's
+own) are met on its schematic by the array bench (`benches/core_cdac.sp`)
+and stay on the list until the array is drawn. Each stays open in the
+sign-off, which ends in `SIGNOFF OPEN` while they are listed.
 The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
