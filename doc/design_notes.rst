@@ -274,8 +274,15 @@ in the table below (settle bench at slow_hot, full-range steps).
      - 0.320 mV
      - within 0.5 mV
 
-The rows are met with about 0.12 mV to spare, but the rising step misses
-three terms of the budget. Its slew is set by the tail through Cc, M6's
+At the extreme trim codes the trim pairs move each fold node's current by
+up to 16 uA, and the settled level moves by about 22 mV. The full-range
+runs at slow_hot (signoff sim of the settle bench with trim_code = 0 and
+31, 45 ns) gave 0.282 and 0.440 mV at code 0 and 0.394 and 0.463 mV at
+code 31 (falling and rising), so slewing holds there, with the sinks above
+the tail and the whole trim current.
+
+The rows are met with about 0.12 mV to spare at code 16, but the rising
+step misses three terms of the budget. Its slew is set by the tail through Cc, M6's
 Cgd and the tail node, and its overshoot by the recovery of the fold node
 and the mirror that slewing leaves behind. A smaller pair would cut the
 tail's capacitance but costs unity gain at slow_hot, and a larger tail
@@ -734,9 +741,9 @@ two runs side by side.
 
 make settling-sweep stopped with "timestep too small" at slow_hot in the
 falling 0.85 V step (1.0 to 0.15 V), in a comparator decision of the hold
-after the first sample, with KLU as in every settle run. The step is
-larger than the specified 0.5 V, so no row covers it, and the datasheet
-curve leaves that point out and says so.
+after the first sample, with KLU as in every settle run. Section 11.8 gives
+the cause and the fix. The sweep now has every point, and its plot fails
+on a point without a figure.
 
 11.6 CI time, bench by bench
 ----------------------------
@@ -813,9 +820,10 @@ its sampling code, where the first decision compares VIN with VCM.
 
 The model bench at typical measured the same bit weights on both netlists
 (within 0.0002 LSB) and the same attenuation (0.94035). One adc_ramp run at
-typical took 430 CPU-seconds with every unit and AFTER_RAMP with the
-merged copy, and one settle run (0.15 to 0.65 V, 45 ns) 42.3 and 36.9
-CPU-seconds, with the same figures.
+typical took 430 CPU-seconds with every unit and 434 with the merged copy,
+with the same codes, so the merge saves nothing there, and one settle run
+(0.15 to 0.65 V, 45 ns) 42.3 and 36.9 CPU-seconds, with the same figures.
+Both were measured on a shared host, so they vary by about 10%.
 
 11.8 Simulator stop in a comparator decision
 --------------------------------------------
@@ -848,10 +856,15 @@ The settle bench now includes latch_step.inc, a voltage-controlled copy of
 the latch's differential voltage on 1 pF. It loads no node, and from 10 mV
 on its charge is large enough for the relative truncation test, which holds
 each step of a regeneration to about a third of the time constant (48 ps at
-most in the decision above). No tolerance changed. The converter decks do
-not include it, because one adc_ramp run at typical took 9.5% more time
+most in the decision above). No tolerance changed. One adc_ramp run at typical took 9.5% more time
 points with it (71143 against 64944) and 501 against 434 CPU-seconds, with
-the same codes.
+the same codes, so it was first left out of the converter decks. The trim
+bench with the retuned driver of section 2.10 then stopped in sample 26 at
+typical, in the same way ("trouble with node vref" 1.2 ns into a
+decision, default solver), and every deck in which the comparator decides
+now includes it: the settle bench, the converter decks (adc_ramp,
+adc_sine, adc_sequence and the model's DC set) and the trim fixture.
+Sample 26 then ran through (a trimmed offset of -0.26 mV, 78 CPU-seconds).
 
 The runs below show the stop and the fix, all at the falling 45 ns step at
 slow_hot unless the row says otherwise.

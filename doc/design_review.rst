@@ -320,7 +320,13 @@ on-resistance at every corner. The findings are in the table below.
        ngspice with "Timestep too small" in a comparator decision during
        hold, with KLU on, and the settling sweep lost the same point.
      - serious
-     - TBD_T2
+     - The latch regenerated with about 85 ps, and the step control let a
+       step of 1.5 time constants through because the latch nodes hold
+       less charge than chgtol; Newton then diverged. Every deck in which
+       the comparator decides includes latch_step.inc, a copy of the
+       latch's differential voltage on 1 pF that brings the relative
+       truncation test into play (design notes 11.8). No tolerance
+       changed.
      - settling_full_range at every corner, and the settling sweep at
        typical and slow_hot with every point present.
    * - T3
@@ -336,7 +342,10 @@ on-resistance at every corner. The findings are in the table below.
        fallback at some corners, and no bench showed which point its .ac
        or .noise analysis linearised about.
      - moderate
-     - TBD_T4
+     - Each .ac and .noise bench prints op_vin_v, op_out_v, op_offset_mv
+       and op_output_ua (noise_comparator its own levels). The driver
+       benches start from a node set taken in track at 0.575 V in the
+       same run, and none falls back any more (design notes 11.4).
      - The operating-point figures in each run's log, and design notes
        11.4.
    * - T5

@@ -228,6 +228,7 @@ source_of trim_histogram [file join $spec trim]
 # Settling error at 45 ns against the step size
 # ----------------------------------------------------------------------------
 
+set step_count [llength [split $env(STEP_SIZES) ,]]
 set plot_lines {}
 foreach corner {typical slow_hot} {
     foreach direction {1 0} name {rising falling} {
@@ -236,15 +237,13 @@ foreach corner {typical slow_hot} {
             if {![regexp {step_size_([0-9.]+)} $folder -> size]} {
                 error "plots: no step size in $folder"
             }
-            # A run that stopped gives no point, and says so in the sources
             if {[catch {figure [runs::contents [file join $folder run.log]] error_mv} error]} {
-                lappend ::sources "settling_sweep_$corner: no figure in [file tail $folder]"
-                continue
+                error "plots: the sweep run [file tail $folder] gave no settling error"
             }
             lappend lines [format "%.3f %.4f" $size $error]
         }
-        if {[llength $lines] < 2} {
-            error "plots: no settling sweep at $corner in $sweep"
+        if {[llength $lines] != $::step_count} {
+            error "plots: [llength $lines] of $::step_count sweep points at $corner, $name in $sweep"
         }
         set file [file join $data sweep_${corner}_$name.dat]
         runs::write $file [join [lsort -real -index 0 $lines] \n]

@@ -118,7 +118,7 @@ both GDS files. The pictures below are written by `make layout-png`.
 
 | Block | Area | Picture |
 |---|---|---|
-| driver | 230.0 x 135.9 um (31215 um2) | `doc/driver_layout.png` |
+| driver | 263.0 x 132.5 um (34857 um2) | `doc/driver_layout.png` |
 | bias | 75.5 x 63.9 um (4818 um2) | `doc/bias_layout.png` |
 
 ![driver](doc/driver_layout.png)
