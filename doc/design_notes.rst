@@ -861,10 +861,14 @@ points with it (71143 against 64944) and 501 against 434 CPU-seconds, with
 the same codes, so it was first left out of the converter decks. The trim
 bench with the retuned driver of section 2.10 then stopped in sample 26 at
 typical, in the same way ("trouble with node vref" 1.2 ns into a
-decision, default solver), and every deck in which the comparator decides
-now includes it: the settle bench, the converter decks (adc_ramp,
-adc_sine, adc_sequence and the model's DC set) and the trim fixture.
-Sample 26 then ran through (a trimmed offset of -0.26 mV, 78 CPU-seconds).
+decision, default solver), so the trim fixture includes it as well, and
+sample 26 then ran through (a trimmed offset of -0.26 mV, 78 CPU-seconds).
+A clean-clone CI run with the copy in the converter decks too (adc_ramp,
+adc_sine, adc_sequence and the model's DC set) passed, but took 30.2
+minutes and 200.0 CPU-minutes, at the limits of CI, so the converter decks
+leave it out again. They ran through in every CI run so far, with their
+fixed inputs, but a converter run with other inputs can still stop in a
+decision, and the include is the remedy there.
 
 The runs below show the stop and the fix, all at the falling 45 ns step at
 slow_hot unless the row says otherwise.

@@ -159,8 +159,9 @@ library for d_cosim, the synthesized control on kit cells).
 
 `make signoff` runs the whole sign-off of the macro, and `.ci/run` does what
 CI does: it installs the packages, runs `make test`, runs `signoff run` on
-`signoff/rivet.toml` (the macro, kind models) and `signoff/core.toml` (the
-drawn driver and bias, kind analog), and prints `signoff/pending`. The
+`signoff/rivet.toml` (the macro, kind models) and `signoff/core.toml` (kind analog: the
+drawn driver and bias, and one row on each block still to be drawn), and
+prints `signoff/pending`. The
 targets below run outside CI, and the design notes or the datasheet record
 their results.
 
