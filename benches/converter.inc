@@ -7,6 +7,7 @@
 * and the kit's standard cells.
 
 .include $ROOT/benches/solver.inc
+.include $ROOT/benches/latch_step.inc
 
 * Supplies rise from 0 in 200 ns, so the run starts from a simple operating
 * point and the bias starts as it does on power-up. The bench reference is

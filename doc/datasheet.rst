@@ -359,7 +359,7 @@ The project adds rows of its own, given in the next table.
      - fast_cold
    * - trim step at 27 C (reported)
      - none
-     - 1.29 to 2.29 mV
+     - 1.16 to 1.79 mV
      - typical, 30 samples
    * - LU.b and wide-metal spacing on the drawn GDS
      - 0
@@ -462,8 +462,8 @@ array is drawn.
 The channel offset (driver, comparator, VCM divider and switch pedestal) is
 trimmed once at test, at 27 C, by a 5-bit code on TRIM[4:0]. The code acts
 on the driver's first-stage load through five binary-weighted auxiliary
-pairs driven from a divider of VREF, so the step (about 1.6 mV nominal,
-1.29 to 2.29 mV over the samples) does not move with temperature. Raising
+pairs driven from a divider of VREF, so the step (about 1.5 mV nominal,
+1.16 to 1.79 mV over the samples at 27 C) moves little with temperature. Raising
 the code lowers the channel's trip point. The tester takes the steps below.
 
 1. Hold the array at mid-scale and apply VIN = VCM + 0.8 mV, half a nominal
@@ -472,11 +472,12 @@ the code lowers the channel's trip point. The tester takes the steps below.
    comparator decides that the input lies above its trip point.
 3. Store the code. It leaves at most half a step plus the step error.
 
-Over 30 mismatch samples the untrimmed offset spans -10.3 to +10.9 mV with a
-mean of -0.69 mV, and the trimmed offset -0.87 to +0.77 mV (the trim
+Over 30 mismatch samples the untrimmed offset spans -8.9 to +15.6 mV with a
+mean of +1.16 mV, and the trimmed offset -0.68 to +0.77 mV (the trim
 histogram in section 10). With the 27 C code, the trimmed offset of each
-sample moves by at most 1.09 mV from -40 to 105 C. The step's spread over
-temperature is recorded outside CI (make trim-step, design notes section 10).
+sample moves by at most 2.27 mV from -40 to 105 C. The step's spread over
+temperature is recorded outside CI (make trim-step, design notes section
+10), so far for the driver before its retune for full-range steps only.
 
 9 Model and noise
 =================

@@ -322,12 +322,11 @@ on-resistance at every corner. The findings are in the table below.
      - serious
      - The latch regenerated with about 85 ps, and the step control let a
        step of 1.5 time constants through because the latch nodes hold
-       less charge than chgtol; Newton then diverged. The settle bench and
-       the trim fixture include latch_step.inc, a copy of the latch's
-       differential voltage on 1 pF that brings the relative truncation
-       test into play (design notes 11.8). No tolerance changed. The
-       converter decks leave it out to hold CI within its time, so a
-       converter run with other inputs than CI's can still stop.
+       less charge than chgtol; Newton then diverged. Every deck in which
+       the comparator decides includes latch_step.inc, a copy of the
+       latch's differential voltage on 1 pF that brings the relative
+       truncation test into play (design notes 11.8). No tolerance
+       changed.
      - settling_full_range at every corner, and the settling sweep at
        typical and slow_hot with every point present.
    * - T3

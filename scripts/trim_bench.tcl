@@ -12,7 +12,7 @@ source [file join $root scripts lib runs.tcl]
 # The search input sits half a nominal step above VCM, so the search stops on
 # the code nearest zero. Raising the code lowers the channel's trip point.
 # With the argument "step" the bench measures the trim step at -40, 27 and
-# 105 C instead, which no row judges.
+# 105 C instead, which no row judges, so it runs outside CI.
 
 set mode            [expr {[llength $argv] ? [lindex $argv 0] : "search"}]
 set vcm             0.55
@@ -144,9 +144,9 @@ if {$mode eq "step"} {
 # Tester's steps
 # ----------------------------------------------------------------------------
 # The search result places the untrimmed offset near (code - 16) steps, so
-# its bisection starts in a 6 mV window there. The untrimmed offset and the
-# step are reported without a limit, so they are bisected to 0.19 and
-# 0.13 mV; the trimmed offsets, which rows judge, to 0.05 and 0.08 mV.
+# its bisection starts in a 6 mV window there. The untrimmed offset is
+# reported without a limit, so it is bisected to 0.19 mV; the trimmed
+# offsets, which rows judge, to 0.05 and 0.08 mV.
 
 set_temperature 27
 set search_input [expr {$vcm + $nominal_step / 2.0}]
@@ -154,12 +154,6 @@ set code [trim::search [list decision_at_code $search_input] $code_bits]
 
 set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 5]
 set trimmed(27) [offset_mv $code [expr {$untrimmed - ($code - $mid_code) * $step_nominal_mv}] 1.5 6]
-
-# Step from the trimmed code to its neighbour
-set neighbour [expr {$code < (1 << $code_bits) - 1 ? $code + 1 : $code - 1}]
-set shift [expr {$neighbour - $code}]
-set beside [offset_mv $neighbour [expr {$trimmed(27) - $shift * $step_nominal_mv}] 1.0 4]
-set step [expr {($trimmed(27) - $beside) / $shift}]
 
 foreach celsius {-40 105} {
     set_temperature $celsius
@@ -177,4 +171,3 @@ puts [format "offset_mv = %.4f" $trimmed(27)]
 puts [format "offset_cold_mv = %.4f" $trimmed(-40)]
 puts [format "offset_hot_mv = %.4f" $trimmed(105)]
 puts [format "drift_mv = %.4f" [trim::span [list $trimmed(-40) $trimmed(27) $trimmed(105)]]]
-puts [format "step_mv = %.4f" $step]
