@@ -209,7 +209,7 @@ conversion can therefore start 10 us after VREF and the supplies are up.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 31872b2 (``signoff run signoff/rivet.toml`` and ``signoff run
+commit dad5543 (``signoff run signoff/rivet.toml`` and ``signoff run
 signoff/core.toml``). The driver and its bias are simulated from their
 extracted layouts (capacitance only, parallel fingers merged), and the
 switch, array, comparator, level shifters and interface cells from their
@@ -235,22 +235,27 @@ the row names.
      - Source
    * - driver settling, 0.5 V step, 45 ns
      - within +-0.5 mV
-     - 0.321 mV
-     - slow_hot, 0.65 to 0.15 V
+     - 0.238 mV
+     - slow_hot, 1.0 to 0.5 V
      - extracted
    * - settling at 10 MS/s (stretch), 22.5 ns
      - within +-0.5 mV
-     - 14.5 mV, missed
-     - slow_hot, 0.65 to 0.15 V
+     - 10.35 mV, missed
+     - slow_hot, 0.5 to 1.0 V
+     - extracted
+   * - settling of a full-range step, 45 and 50 ns (beyond the specification)
+     - within +-0.5 mV
+     - 0.377 mV
+     - slow_hot, 0.15 to 1.0 V, 45 ns
      - extracted
    * - phase margin, track and hold
-     - at least 55 deg
-     - 56.4 deg
-     - fast_cold, track, 0.575 V
+     - at least 55 deg (60 deg beyond the specification)
+     - 61.5 deg
+     - fast_cold, track, 1.0 V
      - extracted
    * - open-loop DC gain
      - at least 66 dB
-     - 88.6 dB
+     - 84.1 dB
      - slow_hot, 0.15 V
      - extracted
    * - bias start-up, current 10 us after VDDH
@@ -260,27 +265,27 @@ the row names.
      - extracted
    * - offset after trim, 30 samples
      - within +-1.2 mV
-     - -0.87 mV (-0.87 to +0.77)
+     - 0.77 mV (-0.68 to +0.77)
      - typical, 27 C
      - extracted driver
    * - offset before trim, 30 samples (reported)
      - none
-     - -10.3 to +10.9 mV, mean -0.69 mV
+     - -8.9 to +15.6 mV, mean +1.16 mV
      - typical, 27 C
      - extracted driver
    * - drift of the trimmed offset, -40 to 105 C
      - at most 3.5 mV
-     - 1.09 mV
+     - 2.27 mV
      - typical
      - extracted driver
    * - SNDR, -2 dBFS near 1 MHz
      - at least 56 dB
-     - 58.5 dB (58.5 to 59.4)
+     - 58.6 dB (58.6 to 59.4)
      - slow_hot
      - model
    * - SNDR (stretch)
      - at least 58 dB
-     - 58.5 dB
+     - 58.6 dB
      - slow_hot
      - model
    * - model agreement on the DC set
@@ -290,17 +295,17 @@ the row names.
      - model and transistors
    * - transistor sine, 64 samples, noiseless
      - at least 54 dB
-     - 57.9 dB
+     - 58.2 dB
      - typical
      - transistors
    * - INL over a slow ramp, 24 conversions
      - at most 2 LSB
-     - 0.91 LSB
-     - fast_cold
+     - 0.78 LSB
+     - slow_hot
      - transistors
    * - power, both supplies at 5 MS/s
      - at most 3.5 mW
-     - 2.02 mW
+     - 2.96 mW
      - typical
      - transistors
    * - SAR control, self-checking bench
@@ -319,7 +324,7 @@ the row names.
      - 80 MHz, 5% derate
      - routed layout
 
-The power splits into 1.92 mW from VDDH (driver, bias and level shifters),
+The power splits into 2.86 mW from VDDH (driver, bias and level shifters),
 0.03 mW from VDD for the analog side (comparator, array drivers and
 interface cells) and 0.07 mW for the synthesized control on kit cells.
 
@@ -339,11 +344,11 @@ The project adds rows of its own, given in the next table.
      - typical, 0.25, 0.95 and 0.55 V, three conversions each
    * - top plate quiet at the end of a long track
      - at most 1 mV
-     - 0.60 mV peak to peak
+     - 0.58 mV peak to peak
      - fast_cold, 1.0 V
    * - driver noise sampled on the array
      - at most 160 uV
-     - 146 uV
+     - 143 uV
      - slow_hot, 0.575 V
    * - comparator input noise
      - at most 210 uV
@@ -351,15 +356,15 @@ The project adds rows of its own, given in the next table.
      - slow_hot
    * - noise above 10 GHz
      - at most 1%
-     - 0.19%
+     - 0.13%
      - fast_cold
    * - rppd noise present
      - 0.95 to 1.05
      - 1.0009
      - fast_cold
-   * - trim step at 27 C (reported)
+   * - trim step at 27 C (reported, make trim-step)
      - none
-     - 1.16 to 1.79 mV
+     - 0.97 to 1.85 mV
      - typical, 30 samples
    * - LU.b and wide-metal spacing on the drawn GDS
      - 0
@@ -462,8 +467,9 @@ array is drawn.
 The channel offset (driver, comparator, VCM divider and switch pedestal) is
 trimmed once at test, at 27 C, by a 5-bit code on TRIM[4:0]. The code acts
 on the driver's first-stage load through five binary-weighted auxiliary
-pairs driven from a divider of VREF, so the step (about 1.5 mV nominal,
-1.16 to 1.79 mV over the samples at 27 C) moves little with temperature. Raising
+pairs driven from a divider of VREF, so the step (1.41 mV on average, 0.97
+to 1.85 mV over the samples at 27 C) changes by under 1% on average from
+-40 to 105 C. Raising
 the code lowers the channel's trip point. The tester takes the steps below.
 
 1. Hold the array at mid-scale and apply VIN = VCM + 0.8 mV, half a nominal
@@ -475,9 +481,8 @@ the code lowers the channel's trip point. The tester takes the steps below.
 Over 30 mismatch samples the untrimmed offset spans -8.9 to +15.6 mV with a
 mean of +1.16 mV, and the trimmed offset -0.68 to +0.77 mV (the trim
 histogram in section 10). With the 27 C code, the trimmed offset of each
-sample moves by at most 2.27 mV from -40 to 105 C. The step's spread over
-temperature is recorded outside CI (make trim-step, design notes section
-10), so far for the driver before its retune for full-range steps only.
+sample moves by at most 2.27 mV from -40 to 105 C. The step is measured
+outside CI (make trim-step, design notes section 10).
 
 9 Model and noise
 =================
@@ -599,8 +604,8 @@ measures on the GDS.
      - Size
      - Row
    * - driver
-     - 230.0 x 135.9 um
-     - open-loop DC gain with the drawn bias at 0.15, 0.575 and 1.0 V, at least 66 dB: 88.6 dB at slow_hot, 0.15 V
+     - 263.0 x 132.5 um
+     - open-loop DC gain with the drawn bias at 0.15, 0.575 and 1.0 V, at least 66 dB: 84.1 dB at slow_hot, 0.15 V
    * - bias
      - 75.5 x 63.9 um
      - current 10 us after VDDH with the drawn driver as load, 1 and 100 us ramps, at least 5 uA: 11.1 uA at slow_hot, 1 us

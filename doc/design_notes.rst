@@ -561,7 +561,8 @@ The trim step at -40, 27 and 105 C is judged by no row, so it runs outside
 CI (make trim-step, 30 mismatch samples at typical, extracted driver and
 bias). Each sample bisects its untrimmed offset at code 16 and the offsets
 at codes 15 and 17 at each temperature. The table below gives the spread
-over the samples.
+over the samples for the driver retuned for full-range steps (section
+2.10).
 
 .. list-table::
    :header-rows: 1
@@ -571,40 +572,38 @@ over the samples.
      - 27 C
      - 105 C
    * - untrimmed offset, mean (mV)
-     - -0.85
-     - -0.69
-     - -0.51
+     - 0.94
+     - 1.17
+     - 1.46
    * - untrimmed offset, sigma (mV)
-     - 4.60
-     - 4.72
-     - 4.80
+     - 5.63
+     - 5.88
+     - 6.08
    * - untrimmed offset, range (mV)
-     - -10.5 to 11.0
-     - -10.3 to 10.9
-     - -10.0 to 10.7
+     - -9.3 to 14.6
+     - -9.0 to 15.7
+     - -8.6 to 16.7
    * - step, mean (mV)
-     - 1.62
-     - 1.65
-     - 1.70
+     - 1.41
+     - 1.41
+     - 1.42
    * - step, range (mV)
-     - 1.09 to 2.05
-     - 1.16 to 2.04
-     - 1.26 to 2.05
+     - 0.97 to 1.88
+     - 0.97 to 1.85
+     - 1.04 to 1.82
 
-The step of each sample grows by 5% on average from -40 to 105 C (at most
-15%), and the untrimmed offset of each sample moves by -1.0 to +1.3 mV over
-that span. The steps of single samples spread well beyond 1.5 to 1.7 mV,
-because each step is the difference of two mismatched auxiliary pairs; the
-largest, 2.05 mV, leaves up to 1.02 mV after the search.
-
-The table was measured on the driver before its retune for full-range
-steps (section 2.10), and make trim-step was not rerun after it. The
-retuned pair runs at about twice the current density of the trim pairs,
-which kept their 2 um fingers and 32 uA, so the step now follows gm/Id of
-two different inversion levels and can move more with temperature. The
-CI run's trim bench (27 C step 1.16 to 1.79 mV, drift of the trimmed
-offset at most 2.27 mV against 1.09 mV before) shows the combined effect
-within the offset_drift row.
+The step of each sample changes by 0.8% on average from -40 to 105 C
+(-5.1 to +10.2%), and the untrimmed offset of each sample moves by -0.9 to
++2.2 mV over that span. Before the retune the step grew by 5% on average
+(at most 15%), with a mean of 1.62 to 1.70 mV and an untrimmed sigma of
+4.6 to 4.8 mV. The retuned pair runs at about twice the current density of
+the trim pairs, which kept their 2 um fingers and 32 uA, so gm_aux/gm1
+fell and the mean step is now 1.41 mV, below the 1.5 to 1.7 mV that the
+plan sets. The trimmed offset (at most 0.77 mV at 27 C) and its drift (at
+most 2.27 mV) still meet their rows. A longer middle divider resistor
+(RDM) would bring the step back to 1.6 mV; it was not changed in this
+landing. The steps of single samples spread well beyond the nominal step,
+because each step is the difference of two mismatched auxiliary pairs.
 
 11 Bench time
 =============

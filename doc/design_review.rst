@@ -334,7 +334,12 @@ on-resistance at every corner. The findings are in the table below.
        the 30 minutes and about 200 CPU-minutes that CI may use, before
        the new rows.
      - moderate
-     - TBD_T3
+     - The full-range rows add 16 settle runs. The unjudged 27 C trim step
+       moved to make trim-step, the monitoring sequence converts its three
+       levels side by side, and the driver benches start from a node set
+       (design notes 11.4 and 11.9). The clean-clone run of dad5543 took
+       28.7 minutes and 198.7 CPU-minutes, with a spread of about 2%
+       between runs.
      - The README's CPU table of each landing's CI run.
    * - T4
      - The loop, noise_driver, core_gain, settle and adc_ramp benches

@@ -43,55 +43,63 @@ VIN --[1 kOhm]--------------->|inp   out|--+     |               +--------------
 
 ## 2 Results
 
-Every row of the specification is met, and both sign-offs end in
-`SIGNOFF PASS`. The figures come from one `.ci/run` on a clean clone of
-commit 31872b2 on 2026-12-26 (`signoff run signoff/rivet.toml` and
-`signoff run signoff/core.toml`). The driver and the bias are simulated
-from their extracted layouts (capacitance only, parallel fingers merged),
-and the switch, CDAC, comparator and level shifters from their schematics
-with junction areas and estimated wire loads. Rows marked model come from
-the real-number model, whose parameters the same run measured on those
-netlists at each corner. The noise figures are estimates from .noise. The
-datasheet (`doc/datasheet.rst`) gives the same figures with their curves.
+Every row of the specification and both rows beyond it are met, and the
+macro's sign-off ends in `SIGNOFF PASS`. The core configuration ends in
+`SIGNOFF OPEN`, with only the rows of the blocks not drawn yet open
+(section 8). The figures come from one `.ci/run` on a clean clone of commit
+dad5543 on 2026-12-26 (`signoff run signoff/rivet.toml` and `signoff run
+signoff/core.toml`). The driver and the bias are simulated from their
+extracted layouts (capacitance only, parallel fingers merged), and the
+switch, array, comparator and level shifters from their schematics with
+junction areas and estimated wire loads (the array's top plate with its
+0.2 pF wiring budget, its units merged by m in the converter benches).
+Rows marked model come from the real-number model, whose parameters the
+same run measured on those netlists at each corner. The noise figures are
+estimates from .noise. The datasheet (`doc/datasheet.rst`) gives the same
+figures with their curves.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| settling | within +-0.5 mV | 0.321 mV | slow_hot, 0.65 to 0.15 V | extracted |
-| settling_10msps (stretch) | within +-0.5 mV | 14.5 mV, missed | slow_hot, 0.65 to 0.15 V | extracted |
-| phase_margin | at least 55 deg | 56.4 deg | fast_cold, track, 0.575 V | extracted |
-| dc_gain | at least 66 dB | 88.6 dB | slow_hot, track, 0.15 V | extracted |
+| settling | within +-0.5 mV | 0.238 mV | slow_hot, 1.0 to 0.5 V | extracted |
+| settling_10msps (stretch) | within +-0.5 mV | 10.35 mV, missed | slow_hot, 0.5 to 1.0 V, 22.5 ns | extracted |
+| settling_full_range | within +-0.5 mV | 0.377 mV | slow_hot, 0.15 to 1.0 V, 45 ns | extracted |
+| phase_margin | at least 55 deg | 61.5 deg | fast_cold, track, 1.0 V | extracted |
+| phase_margin_60 | at least 60 deg | 61.5 deg | fast_cold, track, 1.0 V | extracted |
+| dc_gain | at least 66 dB | 84.1 dB | slow_hot, track, 0.15 V | extracted |
 | startup | at least 5 uA | 11.1 uA | slow_hot, 1 us ramp | extracted |
-| offset_trimmed | within +-1.2 mV | -0.87 mV (-0.87 to +0.77) | typical, 30 samples | extracted driver |
-| offset_untrimmed (reported) | none | -10.3 to +10.9 mV, mean -0.69 mV | typical, 30 samples | extracted driver |
-| offset_drift | at most 3.5 mV | 1.09 mV | typical, 30 samples | extracted driver |
-| sndr | at least 56 dB | 58.5 dB | slow_hot | model |
-| sndr_58 (stretch) | at least 58 dB | 58.5 dB | slow_hot | model |
+| offset_trimmed | within +-1.2 mV | 0.77 mV (-0.68 to +0.77) | typical, 30 samples | extracted driver |
+| offset_untrimmed (reported) | none | -8.9 to +15.6 mV, mean +1.16 mV | typical, 30 samples | extracted driver |
+| offset_drift | at most 3.5 mV | 2.27 mV | typical, 30 samples | extracted driver |
+| sndr | at least 56 dB | 58.6 dB (58.6 to 59.4) | slow_hot | model |
+| sndr_58 (stretch) | at least 58 dB | 58.6 dB | slow_hot | model |
 | model_agreement | at most 1 LSB | 1 LSB | every corner | model and transistors |
-| conversion_sine | at least 54 dB | 57.9 dB | typical | transistors |
-| conversion_ramp | at most 2 LSB | 0.91 LSB | fast_cold | transistors |
-| power | at most 3.5 mW | 2.02 mW | typical | transistors |
-| logic_bench, logic_reset | 0, 0 | 0 failures in 4707 checks, 0 unknown bits | no corner | Verilator, Icarus |
+| conversion_sine | at least 54 dB | 58.2 dB | typical | transistors |
+| conversion_ramp | at most 2 LSB | 0.78 LSB | slow_hot | transistors |
+| power | at most 3.5 mW | 2.96 mW | typical | transistors |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | no corner | Verilator, Icarus |
 | flow_routing | 0 violations | 0 | stock OpenROAD flow | routed layout |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.368 ns, 0.247 ns | slow library, 5% derate | routed layout |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 0.911 ns, 0.148 ns | fast library, 5% derate | routed layout |
-| driver_gain (core) | at least 66 dB | 88.6 dB | slow_hot, 0.15 V | extracted |
+| driver_gain (core) | at least 66 dB | 84.1 dB | slow_hot, 0.15 V | extracted |
 | bias_startup (core) | at least 5 uA | 11.1 uA | slow_hot, 1 us ramp | extracted |
+| cdac_dnl (core, open) | at most 0.5 LSB | 0.334 LSB | typical, 30 samples | schematic, every unit |
+| cdac_attenuation (own, core, open) | at least 0.91 | 0.935 | fast_cold | schematic |
 | sequence_spread (own) | at most 1 LSB | 0 LSB | typical | transistors |
-| track_quiet (own) | at most 1 mV | 0.60 mV | fast_cold, 0.5 to 1.0 V | extracted |
-| driver_noise (own) | at most 160 uV | 146 uV | slow_hot, 0.575 V | extracted |
+| track_quiet (own) | at most 1 mV | 0.58 mV | fast_cold, 0.5 to 1.0 V | extracted |
+| driver_noise (own) | at most 160 uV | 143 uV | slow_hot, 0.575 V | extracted |
 | comparator_noise (own) | at most 210 uV | 130 uV | slow_hot | schematic |
-| noise_band, resistor_noise (own) | at most 1 %, 0.95 to 1.05 | 0.19 %, 1.0009 | fast_cold | extracted |
+| noise_band, resistor_noise (own) | at most 1 %, 0.95 to 1.05 | 0.13 %, 1.0009 | fast_cold | extracted |
 | latchup_reach, wide_metal_space (own, core) | 0 | 0, 0 | drawn GDS | layout |
-| trim_step (own, reported) | none | 1.29 to 2.29 mV | typical, 30 samples | extracted driver |
 
-The power splits into 1.92 mW from VDDH (driver, bias, level shifters),
+The power splits into 2.86 mW from VDDH (driver, bias, level shifters),
 0.03 mW from VDD for the analog side and 0.07 mW for the synthesized
-control on kit cells. The ramp puts the transfer at 6.1 to 7.4% gain error
-and an offset of -85 to -94 LSB (input referred, at VIN = 0) over the
+control on kit cells. The ramp puts the transfer at 6.1 to 7.3% gain error
+and an offset of -86 to -94 LSB (input referred, at VIN = 0) over the
 corners, from the top-plate attenuation and VCM = 0.55 VREF, and the model
-gives 6.0 to 7.2% and -85 to -92 LSB. The model's noise terms at slow_hot
-are 148 uV sampled on the array, 130 uV at the comparator and 34 uV from
-the VCM divider.
+gives 6.0 to 7.2% and -85 to -93 LSB. The model's noise terms at slow_hot
+are 145 uV sampled on the array, 130 uV at the comparator and 34 uV from
+the VCM divider. Outside CI, make trim-step gave a trim step of 0.97 to
+1.85 mV at 27 C over the 30 samples (1.41 mV on average).
 
 ## 3 Absolute maximum ratings
 
@@ -199,42 +207,37 @@ section 2, taken from the file times of each run's folder, so each time
 runs from the run's start to its end and includes any wait for a core.
 Each ngspice run uses one thread. signoff runs eight runs at once; the
 model bench runs its block simulations and then its three DC-set runs side
-by side, and the adc_sine bench its two halves, so up to fifteen ngspice
-runs shared the eight cores in the first minutes, which made those runs
-longer (eight copies of one run side by side take 15% more CPU time each
-than one alone, sixteen about 50% more).
+by side, the adc_sine bench its two halves, and the adc_sequence bench its
+three levels, so more runs than cores share the eight cores at times,
+which makes those runs longer.
 
 | Bench | Runs | Time of one run | Sum over the runs |
 |---|---|---|---|
-| trim | 30 | 68 to 140 s | 46.7 min |
-| adc_ramp | 4 | 10.6 to 12.2 min | 44.8 min |
-| settle | 32 | 35 to 47 s | 21.7 min |
-| adc_sine | 1 | 19.1 min (two halves side by side, then the control on kit cells) | 19.1 min |
-| model | 4 | 222 to 277 s | 17.1 min |
-| adc_sequence | 1 | 2.6 min | 2.6 min |
-| loop | 24 | 2 to 9 s | 1.9 min |
-| noise_driver, noise_comparator | 20 | 1 to 17 s | 1.7 min |
-| flow | 1 | 1.3 min | 1.3 min |
-| startup | 8 | 8 to 10 s | 1.2 min |
+| adc_ramp | 4 | 11.0 to 12.1 min | 46.5 min |
+| trim | 30 | 69 to 133 s | 42.3 min |
+| settle | 48 | 39 to 50 s | 35.6 min |
+| adc_sine | 1 | 20.5 min (two halves side by side, then the control on kit cells) | 20.5 min |
+| model | 4 | 215 to 273 s | 16.7 min |
+| adc_sequence | 1 | 1.6 min (three levels side by side) | 1.6 min |
+| flow | 1 | 1.2 min | 1.2 min |
+| startup | 8 | 8 to 11 s | 1.2 min |
+| loop | 24 | 1 to 5 s | 0.9 min |
+| noise_driver, noise_comparator | 20 | 2 to 3 s | 0.8 min |
 | logic | 1 | under 1 s | 0.0 min |
-| faults: CDAC driver (model, 4 corners, two at a time) | 4 | 2.4 to 3.3 min | 11.5 min |
-| faults: start-up, logic | 9 | up to 10 s | 1.4 min |
-| core configuration | 21 | up to 7 s | 1.4 min |
-| total of the runs | | | 172 min |
+| faults: array driver (model, 4 corners, two at a time) | 4 | 147 to 158 s | 10.1 min |
+| faults: start-up, logic | 9 | up to 9 s | 1.2 min |
+| core configuration | 1 sign-off | 22 s (113 CPU-s) | 0.4 min |
+| total of the runs | | | 179 min |
 
-`.ci/run` took 28.6 minutes and 187 CPU-minutes in all (its own
-`/usr/bin/time`: 11162 s user and 59 s system), against the 30 minutes
-and about 200 CPU-minutes that CI may use; the host took 234 s of the
-eight cores' time during the run (steal time in /proc/stat). The sign-off
-of the macro took 27.7 minutes: 21.8 minutes of spec runs, then 5.9
-minutes of faults. The model bench, its fault and the flow make about a
-quarter of the total (eight model runs at about 324 CPU-seconds each, as
-one run at slow_hot measured alone, and the flow's 1.3 minutes), so the
-benches that came before them took about 143 CPU-minutes, within the 160
-set for them. Design notes 11.6 records the measurements
-behind the changes that brought the run there. A second clean-clone run,
-of commit 47fcb43 (the same decks, built by one procedure), gave the same
-table of figures in 28.1 minutes and 187.5 CPU-minutes.
+`.ci/run` took 28.7 minutes and 198.7 CPU-minutes in all (its own
+`/usr/bin/time`: 11861 s user and 60 s system), against the 30 minutes
+and 200 CPU-minutes that CI may use; the host took 7 s of the eight cores'
+time during the run (steal time in /proc/stat). The sign-off of the macro
+took 27.3 minutes: 22.1 minutes of spec runs, then 5.2 minutes of faults.
+The margin is small: two runs before the last savings, with the same
+design, took 30.2 and 30.7 minutes and 200.0 and 204.2 CPU-minutes, so the
+spread between runs is about 2%. Design notes 11.9 records the
+measurements behind the changes that brought the run there.
 
 ## 8 Open items
 
@@ -248,6 +251,10 @@ exist. The array's rows (cdac_dnl, and cdac_attenuation of the project's
 own) are met on its schematic by the array bench (`benches/core_cdac.sp`)
 and stay on the list until the array is drawn. Each stays open in the
 sign-off, which ends in `SIGNOFF OPEN` while they are listed.
+Two findings stay open without a row: the rising full-range step at
+slow_hot meets its row but not the settling budget's slew, overshoot and
+time-constant terms (design notes 2.10), and the trim step averages
+1.41 mV, below the 1.5 to 1.7 mV that the plan sets (design notes 10).
 The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
