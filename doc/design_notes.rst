@@ -942,10 +942,16 @@ alone for its last 2.8 minutes. It now converts each level in a run of its
 own, side by side: the second and third levels first convert the previous
 level once as a lead-in, which is left out, so that each level's first
 conversion follows the same input at the same time as in one run, and
-each run idles from the supplies' rise until its lead-in. A shorter time step cap in the
+each run idles from the supplies' rise until its lead-in. It gave the same
+nine codes as the one run (183, 947 and 511, three each) at typical. A shorter time step cap in the
 synthesized control's power run was also tried (1 ns in place of 0.1 ns):
 it moved the control's current by 0.05% but saved only 74 of 313
 CPU-seconds, so it was not kept.
+
+The clean-clone CI run of dad5543 with these changes passed the macro's
+sign-off (the core's ends open on the blocks not drawn yet) in 28.7
+minutes and 198.7 CPU-minutes. Its spec runs took 22.1 minutes, the
+sequence's three runs 94 s, and the faults 5.2 minutes.
 
 12 Model
 ========
