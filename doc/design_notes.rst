@@ -948,6 +948,12 @@ synthesized control's power run was also tried (1 ns in place of 0.1 ns):
 it moved the control's current by 0.05% but saved only 74 of 313
 CPU-seconds, so it was not kept.
 
+The driver benches' node set (section 11.4) reaches tail, the fold nodes,
+the mirror nodes and vcn, so the layout script labels them on metal as it
+does hi, lo and o1, because under a layout fault only labelled nets can be
+reached. The labels left the merged extraction unchanged (compared line by
+line), and DRC and LVS passed again; the CI run below predates them.
+
 The clean-clone CI run of dad5543 with these changes passed the macro's
 sign-off (the core's ends open on the blocks not drawn yet) in 28.7
 minutes and 198.7 CPU-minutes. Its spec runs took 22.1 minutes, the

@@ -767,7 +767,8 @@ draw_tracks
 # Port and probe labels
 # ----------------------------------------------------------------------------
 
-foreach net {vddh vss inp inn out pbias nbias trim_h[4] trim_h[3] trim_h[2] trim_h[1] trim_h[0] hi lo o1} {
+foreach net {vddh vss inp inn out pbias nbias trim_h[4] trim_h[3] trim_h[2] trim_h[1] trim_h[0] hi lo o1
+        tail fold_a fold_b xa xb ya za vcn} {
     foreach index {1 2 3} {
         if {[info exists track_x($index,$net)]} break
     }
