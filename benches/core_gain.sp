@@ -50,7 +50,11 @@ save v(x) i(vprobe) v(out) v(inp)
 
 * Operating point of the linearisation, with the output stage found by its
 * connections because the extraction renames devices
-set output_devices = ( `tclsh $ROOT/scripts/lib/oppoint.tcl cells.spice driver sg13_hv_pmos pbias out vddh xdrv` )
+* ngspice lowers the case of every deck line, so the script and netlist paths
+* pass through case-keeping variables
+setcs oppoint_script = "$ROOT/scripts/lib/oppoint.tcl"
+setcs oppoint_netlist = "cells.spice"
+set output_devices = ( `tclsh $oppoint_script $oppoint_netlist driver sg13_hv_pmos pbias out vddh xdrv` )
 op
 let op_vin_v = v(inp)
 let op_out_v = v(out)

@@ -83,7 +83,11 @@ alter lhold_regen_n = 1g
 
 * Operating point of the held copy, with its tail device found by its
 * connections
-set tail_devices = ( `tclsh $ROOT/scripts/lib/oppoint.tcl cells.spice comparator sg13_lv_nmos clk tail vss xheld` )
+* ngspice lowers the case of every deck line, so the script and netlist paths
+* pass through case-keeping variables
+setcs oppoint_script = "$ROOT/scripts/lib/oppoint.tcl"
+setcs oppoint_netlist = "cells.spice"
+set tail_devices = ( `tclsh $oppoint_script $oppoint_netlist comparator sg13_lv_nmos clk tail vss xheld` )
 op
 let integ_held = (v(xheld.integ_p) + v(xheld.integ_n)) / 2
 let op_regen_v = (v(xheld.regen_p) + v(xheld.regen_n)) / 2

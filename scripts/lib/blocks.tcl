@@ -853,13 +853,13 @@ proc blocks::comparator_deck {vdd vddh} {
 proc blocks::noise_driver_deck {vdd vddh listing} {
     set body [bench_body benches/noise_driver.sp [list vddh $vddh] \
         [list "print all > noise_contributions.txt" "print all > $listing" \
-            "oppoint.tcl cells.spice" "oppoint.tcl $::env(SIGNOFF_NETLIST)"]]
+            "setcs oppoint_netlist = \"cells.spice\"" "setcs oppoint_netlist = \"$::env(SIGNOFF_NETLIST)\""]]
     return [runs::deck "blocks_noise_driver.sp   driver noise sampled on the array" $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
 proc blocks::noise_comparator_deck {vdd vddh} {
     set body [bench_body benches/noise_comparator.sp {} \
-        [list "oppoint.tcl cells.spice" "oppoint.tcl $::env(SIGNOFF_NETLIST)"]]
+        [list "setcs oppoint_netlist = \"cells.spice\"" "setcs oppoint_netlist = \"$::env(SIGNOFF_NETLIST)\""]]
     return [runs::deck "blocks_noise_comparator.sp   comparator input noise" $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
