@@ -719,6 +719,13 @@ gain and unity-gain frequency moved by at most 0.004 deg, 0.003 dB and
 4e-6 %. The operating points agree
 within the Newton tolerance (0.1 mV at 1 V).
 
+The lookup first named the script and the netlist in the backquoted
+command itself, which ngspice lowers with the rest of the line. The
+clean-clone CI run of dfd12b3, in a folder whose name held capitals, then
+voided every loop, noise and model run with "no such device or model
+name", while the runs in lower-case folders had passed. The two paths now
+pass through case-keeping variables (setcs), which the command reads.
+
 The table below gives the CPU time of each bench at the four corners, with
 two runs side by side.
 
