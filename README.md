@@ -236,7 +236,10 @@ time during the run (steal time in /proc/stat). The sign-off of the macro
 took 27.3 minutes: 22.1 minutes of spec runs, then 5.2 minutes of faults.
 The margin is small: two runs before the last savings, with the same
 design, took 30.2 and 30.7 minutes and 200.0 and 204.2 CPU-minutes, so the
-spread between runs is about 2%. Design notes 11.9 records the
+spread between runs is about 2%. The clean-clone run of 9d8a8aa, the same
+benches with the operating-point lookup's paths made case-safe, passed the
+same way in 29.7 minutes and 201.3 CPU-minutes, just over the 200. Design
+notes 11.9 records the
 measurements behind the changes that brought the run there.
 
 ## 8 Open items
