@@ -14,7 +14,7 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 extracted: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
 # Magic writes rppd without EXTBlock, so every GDS gets it added afterwards
-build/gds/%.gds: layout/%.tcl layout/extblock.py
+build/gds/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py
 	@mkdir -p $(dir $@)
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) < /dev/null > $*.magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
