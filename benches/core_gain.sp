@@ -31,59 +31,18 @@ iprobe 0 x dc 0 ac 0
 set num_threads=1
 
 * Driver node set from a first operating point in track at 0.575 V
-alter vin_source dc = 0.575
-op
-alterparam start_vin = $&v(inp)
-alterparam start_tail = $&v(xdrv.tail)
-alterparam start_fold_a = $&v(xdrv.fold_a)
-alterparam start_fold_b = $&v(xdrv.fold_b)
-alterparam start_xa = $&v(xdrv.xa)
-alterparam start_xb = $&v(xdrv.xb)
-alterparam start_ya = $&v(xdrv.ya)
-alterparam start_za = $&v(xdrv.za)
-alterparam start_vcn = $&v(xdrv.vcn)
-alterparam start_o1 = $&v(xdrv.o1)
-alterparam start_known = 1
-reset
+.include $ROOT/benches/driver_start.ctl
 
 save v(x) i(vprobe) v(out) v(inp)
 
-* Operating point of the linearisation, with the output stage found by its
-* connections because the extraction renames devices
-* ngspice lowers the case of every deck line, so the script and netlist paths
-* pass through case-keeping variables
+* Operating point of the linearisation
 setcs oppoint_script = "$ROOT/scripts/lib/oppoint.tcl"
 setcs oppoint_netlist = "cells.spice"
-set output_devices = ( `tclsh $oppoint_script $oppoint_netlist driver sg13_hv_pmos pbias out vddh xdrv` )
-op
-let op_vin_v = v(inp)
-let op_out_v = v(out)
-let op_offset_mv = 1000 * (v(out) - v(inp))
-let op_output_ua = 0
-foreach device $output_devices
-    let op_output_ua = op_output_ua + 1e6 * abs(@{$device}[ids])
-end
-echo "op_vin_v = $&op_vin_v"
-echo "op_out_v = $&op_out_v"
-echo "op_offset_mv = $&op_offset_mv"
-echo "op_output_ua = $&op_output_ua"
+.include $ROOT/benches/driver_oppoint.ctl
 
-alter @vprobe[acmag]=1
-alter @iprobe[acmag]=0
-ac dec 5 1 10
-set voltage_injection = $curplot
-alter @vprobe[acmag]=0
-alter @iprobe[acmag]=1
-ac dec 5 1 10
-set current_injection = $curplot
-
-* Loop gain from the two injections
-let v1 = {$voltage_injection}.v(x)
-let i1 = {$voltage_injection}.i(vprobe)
-let v2 = {$current_injection}.v(x)
-let i2 = {$current_injection}.i(vprobe)
-let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let gain_db = db(loop_gain)
+set ac_points = 5
+set ac_stop = 10
+.include $ROOT/benches/tian_loop.ctl
 meas ac dc_gain_db find gain_db at=1
 echo "dc_gain_db = $&dc_gain_db"
 .endc

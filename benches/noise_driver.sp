@@ -58,45 +58,17 @@ btemp temp_probe 0 v=temper
 set num_threads=1
 
 * Driver node set from a first operating point in track at 0.575 V
-alter vin_source dc = 0.575
-op
-alterparam start_vin = $&v(inp)
-alterparam start_tail = $&v(xdrv.tail)
-alterparam start_fold_a = $&v(xdrv.fold_a)
-alterparam start_fold_b = $&v(xdrv.fold_b)
-alterparam start_xa = $&v(xdrv.xa)
-alterparam start_xb = $&v(xdrv.xb)
-alterparam start_ya = $&v(xdrv.ya)
-alterparam start_za = $&v(xdrv.za)
-alterparam start_vcn = $&v(xdrv.vcn)
-alterparam start_o1 = $&v(xdrv.o1)
-alterparam start_known = 1
-reset
+.include $ROOT/benches/driver_start.ctl
 
 * Band edges, 20 points a decade. Noise below 1 kHz is slower than any
 * conversion record and reads as offset.
 set band_low = 1e3
 set band_high = 100e9
 
-* Operating point of the linearisation, with the output stage found by its
-* connections because the extraction renames devices
-* ngspice lowers the case of every deck line, so the script and netlist paths
-* pass through case-keeping variables
+* Operating point of the linearisation
 setcs oppoint_script = "$ROOT/scripts/lib/oppoint.tcl"
 setcs oppoint_netlist = "cells.spice"
-set output_devices = ( `tclsh $oppoint_script $oppoint_netlist driver sg13_hv_pmos pbias out vddh xdrv` )
-op
-let op_vin_v = v(inp)
-let op_out_v = v(out)
-let op_offset_mv = 1000 * (v(out) - v(inp))
-let op_output_ua = 0
-foreach device $output_devices
-    let op_output_ua = op_output_ua + 1e6 * abs(@{$device}[ids])
-end
-echo "op_vin_v = $&op_vin_v"
-echo "op_out_v = $&op_out_v"
-echo "op_offset_mv = $&op_offset_mv"
-echo "op_output_ua = $&op_output_ua"
+.include $ROOT/benches/driver_oppoint.ctl
 set kelvin_temp = "$&v(temp_probe)"
 
 * Array capacitance and divider impedance at 10 kHz
