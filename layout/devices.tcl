@@ -178,6 +178,12 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}}
     # gate bar; a short gate bus keeps a large gate off the drain bus
     set gate_y [snap [expr {$cy + $w / 2.0 + 0.22}]]
     rect metal1 $first [expr {$cy + $w / 2.0 + 0.115}] $last [expr {$cy + $w / 2.0 + 0.33}]
+
+    # the kit's lower gate bar of one short finger is under the metal1
+    # minimum area, so it is drawn as tall as the upper one
+    if {($last - $first) * 0.16 < 0.09} {
+        rect metal1 $first [expr {$cy - $w / 2.0 - 0.115}] $last [expr {$cy - $w / 2.0 - 0.33}]
+    }
     set gate_left  $left
     set gate_right $right
     if {$gate_span ne {}} {
@@ -247,12 +253,19 @@ proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3} {tie bus}
     set pad_low  [expr {$w / 2.0 + 0.115}]
     set pad_high [expr {$w / 2.0 + 0.33}]
     set pad_y    [expr {$w / 2.0 + 0.22}]
+
+    # Short gates narrow the pads to keep the metal1 space between fingers.
+    # A narrow pad is under the metal1 minimum area, so neighbours with one
+    # gate net share a bar and a dummy is tied on both sides.
+    set pad_half [snap [expr {min(0.275, ([pitch $l] - 0.18) / 2.0)}]]
+    set narrow   [expr {$pad_half < 0.275}]
+    set dummy_sides [expr {$narrow ? {-1 1} : {-1}}]
     set top_nets {}
     set bottom_nets {}
     for {set i 0} {$i < $nf} {incr i} {
         set x [snap [expr {([strip_x $cx $l $nf $i] + [strip_x $cx $l $nf [expr {$i + 1}]]) / 2.0}]]
-        rect metal1 [expr {$x - 0.275}] [expr {$cy + $pad_low}] [expr {$x + 0.275}] [expr {$cy + $pad_high}]
-        rect metal1 [expr {$x - 0.275}] [expr {$cy - $pad_low}] [expr {$x + 0.275}] [expr {$cy - $pad_high}]
+        rect metal1 [expr {$x - $pad_half}] [expr {$cy + $pad_low}] [expr {$x + $pad_half}] [expr {$cy + $pad_high}]
+        rect metal1 [expr {$x - $pad_half}] [expr {$cy - $pad_low}] [expr {$x + $pad_half}] [expr {$cy - $pad_high}]
         lassign [lindex $gates $i] kind net
         switch $kind {
             top {
@@ -271,9 +284,17 @@ proc finger_row {name type w l strips gates order bulk cx cy {ext 0.3} {tie bus}
             }
             dummy {
                 set outer [strip_x $cx $l $nf [expr {$i == 0 ? 0 : $nf}]]
-                rect metal1 $outer [expr {$cy - $pad_high}] $x [expr {$cy - $pad_low}]
-                rect metal1 [expr {$outer - 0.13}] [expr {$cy - $pad_high}] [expr {$outer + 0.13}] [expr {$cy - $w / 2.0 + 0.07}]
+                foreach sign $dummy_sides {
+                    rect metal1 $outer [expr {$cy + $sign * $pad_high}] $x [expr {$cy + $sign * $pad_low}]
+                    rect metal1 [expr {$outer - 0.13}] [expr {$cy + $sign * $pad_high}] [expr {$outer + 0.13}] [expr {$cy + $sign * ($w / 2.0 - 0.07)}]
+                }
             }
+        }
+        set next [lindex $gates [expr {$i + 1}] 1]
+        if {$narrow && $kind ne "dummy" && $net eq $next} {
+            set next_x [snap [expr {([strip_x $cx $l $nf [expr {$i + 1}]] + [strip_x $cx $l $nf [expr {$i + 2}]]) / 2.0}]]
+            rect metal1 $x [expr {$cy + $pad_low}] $next_x [expr {$cy + $pad_high}]
+            rect metal1 $x [expr {$cy - $pad_low}] $next_x [expr {$cy - $pad_high}]
         }
     }
     if {$top_nets ne {}} {

@@ -5,7 +5,7 @@
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-LAYOUT_CELLS := bias driver
+LAYOUT_CELLS := bias driver comparator
 
 .PHONY: layout extracted layout-png
 

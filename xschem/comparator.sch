@@ -133,30 +133,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -210 0 0 {name=M_sr_nb_n l=0.13u w=1u ng=1 m
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
 T {M_sr_nb_n 1u/0.13u ng=1
 hold path} 1865 -236 0 0 0.17 0.17 {}
-C {capa.sym} -340 -70 0 0 {name=Cw_integ_p value=2f m=1 hide_texts=true}
-T {Cw_integ_p 2f
-wire load estimate} -325 -98 0 0 0.17 0.17 {}
-C {capa.sym} 340 -70 0 0 {name=Cw_integ_n value=2f m=1 hide_texts=true}
-T {Cw_integ_n 2f
-wire load estimate} 355 -98 0 0 0.17 0.17 {}
-C {capa.sym} 820 -290 0 0 {name=Cw_regen_p value=1f m=1 hide_texts=true}
-T {Cw_regen_p 1f
-wire load estimate} 835 -318 0 0 0.17 0.17 {}
-C {capa.sym} 900 -210 0 0 {name=Cw_regen_n value=1f m=1 hide_texts=true}
-T {Cw_regen_n 1f
-wire load estimate} 915 -238 0 0 0.17 0.17 {}
-C {capa.sym} 1300 -300 0 0 {name=Cw_set_p value=1f m=1 hide_texts=true}
-T {Cw_set_p 1f
-wire load estimate} 1315 -328 0 0 0.17 0.17 {}
-C {capa.sym} 1300 0 0 0 {name=Cw_set_n value=1f m=1 hide_texts=true}
-T {Cw_set_n 1f
-wire load estimate} 1315 -28 0 0 0.17 0.17 {}
-C {capa.sym} 2000 65 0 0 {name=Cw_outp value=2f m=1 hide_texts=true}
-T {Cw_outp 2f
-wire load estimate} 2015 37 0 0 0.17 0.17 {}
-C {capa.sym} 2000 -235 0 0 {name=Cw_outn value=2f m=1 hide_texts=true}
-T {Cw_outn 2f
-wire load estimate} 2015 -263 0 0 0.17 0.17 {}
 C {lab_wire.sym} -100 80 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 280 150 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 320 180 0 1 {name=l3 lab=vdd}
@@ -167,41 +143,33 @@ C {lab_pin.sym} 420 60 0 0 {name=l7 lab=clk}
 C {lab_wire.sym} -560 -100 0 0 {name=l8 lab=integ_p}
 C {lab_wire.sym} 560 -100 0 1 {name=l9 lab=integ_n}
 C {lab_pin.sym} -500 -40 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} -340 -40 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 500 -40 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 340 -40 0 0 {name=l13 lab=vss}
-C {lab_pin.sym} -440 -400 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 440 -400 0 1 {name=l15 lab=clk}
-C {lab_pin.sym} -740 -400 0 0 {name=l16 lab=clk}
-C {lab_pin.sym} 740 -400 0 1 {name=l17 lab=clk}
-C {lab_pin.sym} -200 -200 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 200 -200 0 1 {name=l19 lab=vss}
-C {lab_wire.sym} 80 -320 0 0 {name=l20 lab=regen_p}
-C {lab_wire.sym} 260 -240 0 1 {name=l21 lab=regen_n}
-C {lab_pin.sym} 820 -260 0 0 {name=l22 lab=vss}
-C {lab_pin.sym} 900 -180 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1100 -130 0 1 {name=l24 lab=vdd}
-C {lab_pin.sym} 1100 -230 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1100 70 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 1580 -130 0 1 {name=l27 lab=vdd}
-C {lab_wire.sym} 1580 -360 0 1 {name=l28 lab=sr_mid_n}
-C {lab_wire.sym} 1580 -60 0 1 {name=l29 lab=sr_mid_p}
-C {lab_pin.sym} 1580 -320 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} 1580 -20 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1620 -320 0 1 {name=l32 lab=outp}
-C {lab_pin.sym} 1780 -210 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} 1620 -20 0 1 {name=l34 lab=outn}
-C {lab_pin.sym} 1780 90 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 1580 -180 0 1 {name=l36 lab=vss}
-C {lab_pin.sym} 1820 -180 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 1580 120 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 1820 120 0 1 {name=l39 lab=vss}
-C {lab_wire.sym} 1220 -330 0 0 {name=l40 lab=set_p}
-C {lab_wire.sym} 1220 -30 0 0 {name=l41 lab=set_n}
-C {lab_pin.sym} 1300 -270 0 0 {name=l42 lab=vss}
-C {lab_pin.sym} 1300 30 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 2000 -205 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 2000 95 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 500 -40 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} -440 -400 0 0 {name=l12 lab=clk}
+C {lab_pin.sym} 440 -400 0 1 {name=l13 lab=clk}
+C {lab_pin.sym} -740 -400 0 0 {name=l14 lab=clk}
+C {lab_pin.sym} 740 -400 0 1 {name=l15 lab=clk}
+C {lab_pin.sym} -200 -200 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 200 -200 0 1 {name=l17 lab=vss}
+C {lab_wire.sym} 80 -320 0 0 {name=l18 lab=regen_p}
+C {lab_wire.sym} 260 -240 0 1 {name=l19 lab=regen_n}
+C {lab_pin.sym} 1100 -130 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 1100 -230 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 1100 70 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1580 -130 0 1 {name=l23 lab=vdd}
+C {lab_wire.sym} 1580 -360 0 1 {name=l24 lab=sr_mid_n}
+C {lab_wire.sym} 1580 -60 0 1 {name=l25 lab=sr_mid_p}
+C {lab_pin.sym} 1580 -320 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 1580 -20 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 1620 -320 0 1 {name=l28 lab=outp}
+C {lab_pin.sym} 1780 -210 0 0 {name=l29 lab=outp}
+C {lab_pin.sym} 1620 -20 0 1 {name=l30 lab=outn}
+C {lab_pin.sym} 1780 90 0 0 {name=l31 lab=outn}
+C {lab_pin.sym} 1580 -180 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1820 -180 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1580 120 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 1820 120 0 1 {name=l35 lab=vss}
+C {lab_wire.sym} 1220 -330 0 0 {name=l36 lab=set_p}
+C {lab_wire.sym} 1220 -30 0 0 {name=l37 lab=set_n}
 N -200 30 -200 80 {lab=tail}
 N -200 80 200 80 {lab=tail}
 N 200 80 200 30 {lab=tail}
