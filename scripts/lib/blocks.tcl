@@ -857,9 +857,13 @@ proc blocks::noise_driver_deck {vdd vddh listing} {
     return [runs::deck "blocks_noise_driver.sp   driver noise sampled on the array" $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
+# The deck's shared body is written in place of its include, so that the
+# operating-point lookup can take the netlist by its whole path
 proc blocks::noise_comparator_deck {vdd vddh} {
+    set shared benches/comparator_noise.inc
     set body [bench_body benches/noise_comparator.sp {} \
-        [list "setcs oppoint_netlist = \"cells.spice\"" "setcs oppoint_netlist = \"$::env(SIGNOFF_NETLIST)\""]]
+        [list ".include [file join [pwd] $shared]" [string trimright [runs::include $shared]] \
+            "setcs oppoint_netlist = \"cells.spice\"" "setcs oppoint_netlist = \"$::env(SIGNOFF_NETLIST)\""]]
     return [runs::deck "blocks_noise_comparator.sp   comparator input noise" $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
