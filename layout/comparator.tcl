@@ -195,13 +195,11 @@ foreach row {0 1} first {integ_p integ_n} second {integ_n integ_p} {
     set gates [list dummy]
     for {set p 0} {$p < 6} {incr p} {
         set a_side [expr {($p % 2 == 0) == ($row == 0)}]
-        if {$a_side} {
-            lappend drains integ_p
-            lappend gates [list [expr {$row ? "bottom" : "top"}] inp] [list [expr {$row ? "bottom" : "top"}] inp]
-        } else {
-            lappend drains integ_n
-            lappend gates [list [expr {$row ? "top" : "bottom"}] inn] [list [expr {$row ? "top" : "bottom"}] inn]
-        }
+        set drain  [expr {$a_side ? "integ_p" : "integ_n"}]
+        set gate   [expr {$a_side ? "inp" : "inn"}]
+        set pad    [expr {($gate eq "inp") == ($row == 0) ? "top" : "bottom"}]
+        lappend drains $drain
+        lappend gates [list $pad $gate] [list $pad $gate]
     }
     lappend gates dummy
     set cy [expr {$nmos_base + ($row + 1.5) * $nmos_h}]
