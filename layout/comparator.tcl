@@ -21,7 +21,7 @@ set ext        0.3
 set gap        0.8
 set track_pitch 0.6
 
-set slots {vss input integ clk tail regen_p regen_n set_p set_n outp outn sr_mid vdd}
+set slots {vss input integ clk tail - outp set_p regen_p regen_n set_n outn - sr_mid vdd}
 array set slot_of {
     inp input  inn input  integ_p integ  integ_n integ  sr_mid_p sr_mid  sr_mid_n sr_mid
 }
@@ -130,7 +130,8 @@ proc draw_tracks {} {
 # ----------------------------------------------------------------------------
 # side is -1 on the left, 1 on the right and 0 on the axis. A right-hand
 # device of one finger takes drain and source swapped, so that its strips
-# mirror those of its left-hand twin; its risers run in the reverse order.
+# mirror those of its left-hand twin, and every right-hand device has its
+# risers in the reverse order.
 
 proc device {name type w nf cx cy drain gate source bulk side} {
     global l ext
@@ -143,8 +144,11 @@ proc device {name type w nf cx cy drain gate source bulk side} {
     set group [mos $name $type $w $l $nf $cx $cy $first $gate $second $bulk $ext]
 
     set nets {}
-    foreach net [list $first $gate $second $bulk] {
+    foreach net [list $drain $gate $source $bulk] {
         if {$net ni $nets} {lappend nets $net}
+    }
+    if {$side > 0} {
+        set nets [lreverse $nets]
     }
     set half  [ring_half $l $nf]
     set left  [expr {$cx - $half - $ext + 0.16}]
