@@ -11,10 +11,13 @@ source [file join [file dirname [info script]] devices.tcl]
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The cell is mirrored about x = 0, the p half on the left. NMOS devices sit
-# below one metal4 channel and PMOS devices above it; the capacitors lie
-# under the NMOS row. NMOS risers are metal3, PMOS risers and capacitor
-# strips metal5, so the two kinds never cross. Mirrored nets share a track.
+# The cell is mirrored about x = 0, the p half on the left. The output
+# latch half that set_p drives (outn) sits on the left too, so the set nets
+# stay on their own side. NMOS devices sit below one metal4 channel and PMOS
+# devices above it; the capacitors lie under the NMOS row. NMOS risers are
+# metal3, PMOS risers and capacitor strips metal5, so the two kinds never
+# cross. Mirrored nets share a track, and the empty slots (-) give the two
+# output tracks the same neighbours.
 
 set l          0.13
 set ext        0.3
@@ -163,11 +166,11 @@ proc device {name type w nf cx cy drain gate source bulk side} {
 
 # Places a row outward from the axis: mirrored twins on each side
 proc mirrored_row {type base start devices} {
-    global gap
+    global gap l
     set x $start
     foreach item $devices {
         lassign $item name w nf drain gate source bulk
-        set width  [mos_width $type 0.13 $nf]
+        set width  [mos_width $type $l $nf]
         set height [mos_height $type $w]
         set cx [expr {$x + $width / 2.0}]
         set cy [expr {[string match *pmos $type] ? $base + $height / 2.0 : $base - $height / 2.0}]
