@@ -101,6 +101,51 @@ proc drops {nets left right group_buses} {
 }
 
 # ----------------------------------------------------------------------------
+# Channels and tracks
+# ----------------------------------------------------------------------------
+# Metal4 tracks run in the channel above each row, one per net. A channel
+# takes the pending drops of the rows below it up to their tracks.
+
+set track_pitch 0.6
+array set track_y {}
+array set track_x {}
+
+proc channel {index base nets} {
+    global track_y track_pitch pending
+    set i 0
+    foreach net $nets {
+        set track_y($index,$net) [snap [expr {$base + 0.5 + $i * $track_pitch}]]
+        incr i
+    }
+    foreach item $pending {
+        lassign $item net x low
+        if {![info exists track_y($index,$net)]} {error "channel $index has no track for $net"}
+        set y $track_y($index,$net)
+        rect metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        via3 $x $y
+        track_point $index $net $x
+    }
+    set pending {}
+    return [snap [expr {$base + 0.5 + $i * $track_pitch + 0.5}]]
+}
+
+proc track_point {index net x} {
+    global track_x
+    lappend track_x($index,$net) $x
+}
+
+proc draw_tracks {} {
+    global track_y track_x
+    foreach key [array names track_x] {
+        set xs    [lsort -real $track_x($key)]
+        set y     $track_y($key)
+        set left  [expr {[lindex $xs 0] - 0.15}]
+        set right [expr {max([lindex $xs end] + 0.15, $left + 1.0)}]
+        rect metal4 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+}
+
+# ----------------------------------------------------------------------------
 # MOS geometry of the kit's generator
 # ----------------------------------------------------------------------------
 # Strip k sits at (k - nf/2) pitch, gate bars at w/2 + 0.14 to 0.30, the
@@ -160,13 +205,32 @@ proc strip_buses {cx cy w l nf strips order ext {pitch 0.52}} {
     }
 }
 
+# Wide metal2 plate between bottom and top over a device's strips, with a
+# column of via1 on every strip of its net, for a low-resistance path. The
+# column is aligned on anchor, the height of a strip bus already drawn
+# under the plate, so that it shares that bus's vias.
+proc strip_plate {net cx l nf strips bottom top left right anchor} {
+    global buses
+    rect metal2 $left $bottom $right $top
+    set first [expr {$anchor - floor(($anchor - $bottom - 0.15) / 0.48) * 0.48}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {[lindex $strips $k] ne $net} continue
+        set x [strip_x $cx $l $nf $k]
+        for {set y $first} {$y <= $top - 0.15 + 1e-9} {set y [expr {$y + 0.48}]} {
+            via1 $x [snap $y]
+        }
+    }
+    lappend buses [list $net [snap [expr {($bottom + $top) / 2.0}]] $left $right]
+}
+
 # ----------------------------------------------------------------------------
 # Plain device: tied gates, source and drain buses, ring bus
 # ----------------------------------------------------------------------------
 
-proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}}} {
+# options: more generator parameters, such as botc 0
+proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}} {options {}}} {
     place $name $type $cx $cy [list w $w l $l nf $nf guard 1 conn_gates 1 \
-        viasrc 0 viadrn 0 viagate 0]
+        viasrc 0 viadrn 0 viagate 0 {*}$options]
     set half  [ring_half $l $nf]
     set left  [expr {$cx - $half - $ext}]
     set right [expr {$cx + $half + $ext}]

@@ -9,52 +9,6 @@ load driver
 source [file join [file dirname [info script]] devices.tcl]
 
 # ----------------------------------------------------------------------------
-# Channels, tracks and spines
-# ----------------------------------------------------------------------------
-# Metal4 tracks run in the channel above each row, one per net; metal3
-# spines on the right join the channels and the resistors.
-
-set track_pitch 0.6
-array set track_y {}
-array set track_x {}
-
-proc channel {index base nets} {
-    global track_y track_pitch pending
-    set i 0
-    foreach net $nets {
-        set track_y($index,$net) [snap [expr {$base + 0.5 + $i * $track_pitch}]]
-        incr i
-    }
-    foreach item $pending {
-        lassign $item net x low
-        if {![info exists track_y($index,$net)]} {error "channel $index has no track for $net"}
-        set y $track_y($index,$net)
-        rect metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-        via3 $x $y
-        track_point $index $net $x
-    }
-    set pending {}
-    return [snap [expr {$base + 0.5 + $i * $track_pitch + 0.5}]]
-}
-
-proc track_point {index net x} {
-    global track_x
-    lappend track_x($index,$net) $x
-}
-
-proc draw_tracks {} {
-    global track_y track_x
-    foreach key [array names track_x] {
-        set xs    [lsort -real $track_x($key)]
-        set y     $track_y($key)
-        set left  [expr {[lindex $xs 0] - 0.15}]
-        set right [expr {max([lindex $xs end] + 0.15, $left + 1.0)}]
-        rect metal4 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-    }
-}
-
-
-# ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 # The trim row, the input pair and M3 are stacked with their last strips
