@@ -5,7 +5,7 @@
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-LAYOUT_CELLS := bias driver comparator
+LAYOUT_CELLS := bias driver comparator level_shifter sample_switch
 
 .PHONY: layout extracted layout-png
 

@@ -26,79 +26,59 @@ C {lab_pin.sym} 440 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {M_inv_n 0.5u/0.13u: complement of in on vdd} 460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M_pull_a l=0.45u w=9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.06p ad=1.71p ps=19.36u pd=9.76u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M_pull_a l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.77p ad=3.42p ps=29.12u pd=19.52u}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=node_a}
 C {lab_pin.sym} 860 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l11 lab=in}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {M_pull_a 9u/0.45u: 3x load current at 1.08 V gate, ss -40 C} 880 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M_pull_b l=0.45u w=9u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.06p ad=1.71p ps=19.36u pd=9.76u}
+T {M_pull_a 18u/0.45u: 3.5x load current at 1.08 V gate and 3.6 V, ss -40 C} 880 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=M_pull_b l=0.45u w=18u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.77p ad=3.42p ps=29.12u pd=19.52u}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=node_b}
 C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=in_b}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-T {M_pull_b 9u/0.45u: matches M_pull_a} 1300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=M_load_a l=0.7u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {M_pull_b 18u/0.45u: matches M_pull_a} 1300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=M_load_a l=0.7u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=vddh}
 C {lab_pin.sym} 1700 30 0 1 {name=l18 lab=node_a}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=node_b}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vddh}
-T {M_load_a 0.5u/0.7u: weak, loses to the pull-down at 3.6 V} 1720 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=M_load_b l=0.7u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {M_load_a 1u/0.7u: loses to the pull-down at 3.6 V, lifts node_a within 2 ns at slow_hot} 1720 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=M_load_b l=0.7u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=vddh}
 C {lab_pin.sym} 2120 30 0 1 {name=l22 lab=node_b}
 C {lab_pin.sym} 2080 0 0 0 {name=l23 lab=node_a}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vddh}
-T {M_load_b 0.5u/0.7u: matches M_load_a} 2140 -60 0 0 0.2 0.2 {}
+T {M_load_b 1u/0.7u: matches M_load_a} 2140 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M_buf_p_out l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 20 270 0 1 {name=l25 lab=vddh}
 C {lab_pin.sym} 20 330 0 1 {name=l26 lab=out}
 C {lab_pin.sym} -20 300 0 0 {name=l27 lab=node_a}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=vddh}
-T {M_buf_p_out 1.5u/0.45u: 50 fF load in 2 ns} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=M_buf_n_out l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {M_buf_p_out 1.5u/0.45u: turns the pass NMOS on within 1 ns at slow_hot} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 300 0 0 {name=M_buf_n_out l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 440 270 0 1 {name=l29 lab=out}
 C {lab_pin.sym} 440 330 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 400 300 0 0 {name=l31 lab=node_a}
 C {lab_pin.sym} 440 300 0 1 {name=l32 lab=vss}
-T {M_buf_n_out 1.5u/0.45u: 50 fF load in 2 ns} 460 240 0 0 0.2 0.2 {}
+T {M_buf_n_out 3u/0.45u: turns the pass NMOS off, the slowest edge at slow_hot} 460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=M_buf_p_outb l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 860 270 0 1 {name=l33 lab=vddh}
 C {lab_pin.sym} 860 330 0 1 {name=l34 lab=outb}
 C {lab_pin.sym} 820 300 0 0 {name=l35 lab=node_b}
 C {lab_pin.sym} 860 300 0 1 {name=l36 lab=vddh}
-T {M_buf_p_outb 1.5u/0.45u: 50 fF load in 2 ns} 880 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=M_buf_n_outb l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {M_buf_p_outb 1.5u/0.45u: matches M_buf_p_out, one ring} 880 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=M_buf_n_outb l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 1280 270 0 1 {name=l37 lab=outb}
 C {lab_pin.sym} 1280 330 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1240 300 0 0 {name=l39 lab=node_b}
 C {lab_pin.sym} 1280 300 0 1 {name=l40 lab=vss}
-T {M_buf_n_outb 1.5u/0.45u: 50 fF load in 2 ns} 1300 240 0 0 0.2 0.2 {}
-C {capa.sym} 1680 300 0 0 {name=Cw_in_b value=1f m=1}
-C {lab_pin.sym} 1680 270 0 1 {name=l41 lab=in_b}
-C {lab_pin.sym} 1680 330 0 1 {name=l42 lab=vss}
-T {Cw_in_b 1f: wire load estimate} 1720 240 0 0 0.2 0.2 {}
-C {capa.sym} 2100 300 0 0 {name=Cw_node_a value=1f m=1}
-C {lab_pin.sym} 2100 270 0 1 {name=l43 lab=node_a}
-C {lab_pin.sym} 2100 330 0 1 {name=l44 lab=vss}
-T {Cw_node_a 1f: wire load estimate} 2140 240 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw_node_b value=1f m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l45 lab=node_b}
-C {lab_pin.sym} 0 630 0 1 {name=l46 lab=vss}
-T {Cw_node_b 1f: wire load estimate} 40 540 0 0 0.2 0.2 {}
-C {capa.sym} 420 600 0 0 {name=Cw_out value=2f m=1}
-C {lab_pin.sym} 420 570 0 1 {name=l47 lab=out}
-C {lab_pin.sym} 420 630 0 1 {name=l48 lab=vss}
-T {Cw_out 2f: wire load estimate} 460 540 0 0 0.2 0.2 {}
-C {capa.sym} 840 600 0 0 {name=Cw_outb value=2f m=1}
-C {lab_pin.sym} 840 570 0 1 {name=l49 lab=outb}
-C {lab_pin.sym} 840 630 0 1 {name=l50 lab=vss}
-T {Cw_outb 2f: wire load estimate} 880 540 0 0 0.2 0.2 {}
+T {M_buf_n_outb 3u/0.45u: matches M_buf_n_out, one ring} 1300 240 0 0 0.2 0.2 {}

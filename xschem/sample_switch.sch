@@ -12,13 +12,13 @@ C {iopin.sym} -380 -290 0 0 {name=p3 lab=a}
 C {iopin.sym} -380 -260 0 0 {name=p4 lab=b}
 C {ipin.sym} -380 -230 0 0 {name=p5 lab=on}
 C {ipin.sym} -380 -200 0 0 {name=p6 lab=onb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M_pass_n l=0.45u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M_pass_n l=0.45u w=30.8u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.512p ad=6.512p ps=38.16u pd=38.16u}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=b}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=on}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M_pass_n 30u/0.45u: Ron under 120 Ohm at 1.0 V, ss -40 C, Ron Ct near 0.5 ns at 105 C} 40 -60 0 0 0.2 0.2 {}
+T {M_pass_n 30.8u/0.45u: Ron under 120 Ohm at 1.0 V with the drawn straps, Ron Ct near 0.5 ns at 105 C; the dummy's 4.4 um fingers} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=M_pass_p l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=b}
@@ -47,15 +47,3 @@ C {lab_pin.sym} 1700 30 0 1 {name=l18 lab=b}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=dummy_gate}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
 T {M_dummy_n 17.6u/0.45u: pedestal +0.6 mV at 0.55 V and typical, which cancels the driver and comparator offsets} 1720 -60 0 0 0.2 0.2 {}
-C {capa.sym} 2100 0 0 0 {name=Cw_a value=10f m=1}
-C {lab_pin.sym} 2100 -30 0 1 {name=l21 lab=a}
-C {lab_pin.sym} 2100 30 0 1 {name=l22 lab=vss}
-T {Cw_a 10f: wire load estimate} 2140 -60 0 0 0.2 0.2 {}
-C {capa.sym} 0 300 0 0 {name=Cw_b value=5f m=1}
-C {lab_pin.sym} 0 270 0 1 {name=l23 lab=b}
-C {lab_pin.sym} 0 330 0 1 {name=l24 lab=vss}
-T {Cw_b 5f: wire load estimate} 40 240 0 0 0.2 0.2 {}
-C {capa.sym} 420 300 0 0 {name=Cw_dummy_gate value=2f m=1}
-C {lab_pin.sym} 420 270 0 1 {name=l25 lab=dummy_gate}
-C {lab_pin.sym} 420 330 0 1 {name=l26 lab=vss}
-T {Cw_dummy_gate 2f: wire load estimate} 460 240 0 0 0.2 0.2 {}
