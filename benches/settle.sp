@@ -95,7 +95,11 @@ vread_second read_second 0 {second_read + read_delay}
 set num_threads=1
 save v(xdut.xchannel.top) v(read_first) v(read_second) v(vdd) v(vddh)
 + v(sample_d) v(xdut.xchannel.sample_h) v(xdut.xchannel.sample_hb) v(xdut.xchannel.xcmp.tail)
-tran 1n 2510n
+
+* The largest step is 20 ns, not the 1 ns default, because the quiet
+* power-up took a fifth of the run at 1 ns steps. The truncation error sets
+* the step everywhere else.
+tran 1n 2510n 0 20n
 let at_first = v(read_first)[0]
 let at_second = v(read_second)[0]
 meas tran first  find v(xdut.xchannel.top) at=$&at_first
