@@ -1,9 +1,9 @@
 # ============================================================================
-# layout_rules_bench.tcl   LU.b and wide-metal figures of driver and bias
+# layout_rules_bench.tcl   LU.b and wide-metal figures of drawn blocks
 # ============================================================================
 
 set script [file join [file dirname [file normalize [info script]]] layout_rules.py]
-set blocks {driver bias}
+set blocks $argv
 set sums   {latchup_violations wide_space_violations}
 
 proc fail {message} {
@@ -11,6 +11,9 @@ proc fail {message} {
     exit 1
 }
 
+if {[llength $blocks] == 0} {
+    fail "no blocks given"
+}
 if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
     fail "PYTHON_EXE is not set"
 }

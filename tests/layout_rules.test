@@ -99,12 +99,12 @@ proc with_env {name value body} {
     }
 }
 
-proc run_bench {folder} {
+proc run_bench {folder {blocks {driver bias}}} {
     set here [pwd]
     cd $folder
     try {
         with_env SIGNOFF_NETLIST [file join $folder netlist.spice] {
-            set result [run [info nameofexecutable] $::bench]
+            set result [run [info nameofexecutable] $::bench {*}$blocks]
         }
     } finally {
         cd $here
@@ -343,6 +343,11 @@ test bench-corrupt {a corrupt GDS fails the bench} -body {
     lassign [run_bench [bench_folder corrupt mixed corrupt]] status stdout
     list [expr {$status != 0}] $stdout
 } -result {1 {}}
+
+test bench-no-blocks {the bench fails when no block is given} -body {
+    lassign [run_bench [bench_folder no_blocks mixed mixed] {}] status stdout stderr
+    list [expr {$status != 0}] $stdout [string match "*no blocks given*" $stderr]
+} -result {1 {} 1}
 
 test bench-no-python {the bench fails without PYTHON_EXE} -body {
     set folder [bench_folder no_python mixed mixed]
