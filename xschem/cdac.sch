@@ -376,10 +376,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 6000 0 0 {name=Cdummy model=cap_cmim w=1.75e-6 l=1.
 C {lab_pin.sym} 0 5970 0 1 {name=l201 lab=top}
 C {lab_pin.sym} 0 6030 0 1 {name=l202 lab=vss}
 T {Cdummy 1.75e-6 x 1.75e-6: dummy, one more unit with its plate at VSS} 40 5940 0 0 0.2 0.2 {}
-C {capa.sym} 420 6000 0 0 {name=Cwtop value=200f m=1}
+C {capa.sym} 420 6000 0 0 {name=Cwtop value=173f m=1}
 C {lab_pin.sym} 420 5970 0 1 {name=l203 lab=top}
 C {lab_pin.sym} 420 6030 0 1 {name=l204 lab=vss}
-T {Cwtop 200f: wire load estimate} 460 5940 0 0 0.2 0.2 {}
+T {Cwtop 173f: wire load estimate} 460 5940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 6300 0 0 {name=Rdiv0 w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 6270 0 1 {name=l205 lab=vref}
 C {lab_pin.sym} 0 6330 0 1 {name=l206 lab=div0}
