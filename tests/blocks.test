@@ -397,6 +397,130 @@ test body-unknown {a parameter that the bench does not set fails} -setup {
     cd $saved
 } -returnCodes error -match glob -result {*sets .param common 0 times*}
 
+test body-missing {a deck that is not there fails} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_absent.sp {vddh 3.0}
+} -cleanup {
+    cd $saved
+} -returnCodes error -match glob -result {*blocks_absent.sp is missing*}
+
+test body-lines {a line and its continuation lines give way to the new line} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_bench_lines.sp {} {} -lines {vclk "vclk clk 0 0" tran "tran 1n 20n"}
+} -cleanup {
+    cd $saved
+} -result ".param vddh=3.3\nvclk clk 0 0\nvin_source vin_source 0 0.5\n.nodeset v(clk)=0\n.nodeset v(vin_source)=0.5\n.control\ntran 1n 20n\n.endc"
+
+test body-lines-absent {a word that starts no line fails} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_bench_lines.sp {} {} -lines {vbit9 "vbit9 bit_d9 0 0"}
+} -cleanup {
+    cd $saved
+} -returnCodes error -match glob -result {*starts 0 lines with vbit9*}
+
+test body-lines-twice {a word that starts two lines fails} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_bench_lines.sp {} {} -lines {.nodeset ".nodeset v(clk)=1"}
+} -cleanup {
+    cd $saved
+} -returnCodes error -match glob -result {*starts 2 lines with .nodeset*}
+
+test body-control-dropped {the control section is left out} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_bench_lines.sp {vddh 3.6} {} -control drop
+} -cleanup {
+    cd $saved
+} -result ".param vddh=3.6\nvclk clk 0 pwl(0 0 1n 0\n+ 1.1n {vdd})\nvin_source vin_source 0 0.5\n.nodeset v(clk)=0\n.nodeset v(vin_source)=0.5"
+
+test body-control-absent {dropping a control section that is not there fails} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_bench_plain.sp {} {} -control drop
+} -cleanup {
+    cd $saved
+} -returnCodes error -match glob -result {*no single control section*}
+
+test body-option-unknown {an unknown option fails} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    blocks::bench_body tests/cases/blocks_bench_lines.sp {} {} -sources {}
+} -cleanup {
+    cd $saved
+} -returnCodes error -match glob -result {*unknown option*}
+
+test pwl-levels {logic levels become the high value, four points a line} -body {
+    list [blocks::pwl vbit bit {0 0 1e-9 1 1.1e-9 1 2e-9 0 2.1e-9 0} 1.08] \
+        [blocks::pwl vbit bit {0 1 1e-9 0} "{vdd}"] [blocks::pwl vin vin {0 0.55 1e-9 0.82}]
+} -result [list "vbit bit 0 pwl(0 0 1e-09 1.08 1.1e-09 1.08 2e-09 0\n+ 2.1e-09 0)" \
+    "vbit bit 0 pwl(0 {vdd} 1e-09 0)" "vin vin 0 pwl(0 0.55 1e-09 0.82)"]
+
+test model-decks-vddh {each model deck takes the corner's vddh} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    set found {}
+    foreach deck {model_channel model_cap model_comparator} {
+        set body [blocks::bench_body benches/$deck.sp {vddh 3.0}]
+        lappend found [regexp -line {^\.param vddh=3\.0$} $body] [string match {*$ROOT*} $body]
+    }
+    set found
+} -cleanup {
+    cd $saved
+} -result {1 0 1 0 1 0}
+
+test channel-deck-plan {the channel deck's own sources are the plan's} -setup {
+    set saved [pwd]
+    cd $root
+} -body {
+    expr {[blocks::bench_body benches/model_channel.sp {} {} -lines [blocks::channel_sources [blocks::bench_plan] "{vdd}"]]
+        eq [blocks::bench_body benches/model_channel.sp {}]}
+} -cleanup {
+    cd $saved
+} -result 1
+
+test channel-deck-corner {the corner's logic level and waveform path replace the deck's} -setup {
+    set saved [pwd]
+    cd $root
+    array set saved_env [array get env]
+    array set env {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice SIGNOFF_DIR run}
+} -body {
+    set deck [blocks::channel_deck 1.08 3.0 [blocks::bench_plan] run/blocks_channel.dat]
+    list [string match "*vsample sample_d 0 pwl(0 1.08 2.001e-07 1.08*" $deck] [string match "*\{vdd\} 2*" $deck] \
+        [regexp -line {^wrdata run/blocks_channel\.dat v} $deck] [regexp -line {^tran 1n 1\.6637e-06$} $deck] \
+        [regexp -line {^\.param vddh=3\.0$} $deck]
+} -cleanup {
+    array unset env
+    array set env [array get saved_env]
+    cd $saved
+} -result {1 0 1 1 1}
+
+test comparator-deck-session {the comparator deck comes without its control section} -setup {
+    set saved [pwd]
+    cd $root
+    array set saved_env [array get env]
+    array set env {SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice SIGNOFF_DIR run}
+} -body {
+    set deck [blocks::comparator_deck 1.2 3.3]
+    list [regexp -line -nocase {^\.(control|endc)} $deck] [regexp -line {^vinput input 0 \{common\}$} $deck] \
+        [regexp -line {^\.include .*/benches/top_plate\.inc$} $deck]
+} -cleanup {
+    array unset env
+    array set env [array get saved_env]
+    cd $saved
+} -result {0 1 1}
+
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------

@@ -31,11 +31,7 @@ namespace eval blocks {
     variable sample_code    512
     variable low_units      31
 
-    # Top-plate capacitance table, comparator and noise
-    variable cap_levels     {-0.1 0.0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3}
-    variable cap_frequency  1e6
-    variable driver_level   0.55
-    variable common         0.55
+    # Comparator offset
     variable evaluate_time  6e-9
     variable decision_step  10e-12
     variable offset_window  5e-3
@@ -701,29 +697,56 @@ proc blocks::settling_reads {plan} {
     error "blocks: the plan has no track of [expr {$step_track * 1e9}] ns"
 }
 
-# PWL source, 0 and 1 scaled by high
+# PWL source, 0 and 1 scaled by high, which may be a parameter such as
+# {vdd}; four points a line
 proc blocks::pwl {name node points {high ""}} {
     set words {}
     foreach {time value} $points {
         if {$high ne ""} {
             set value [expr {$value ? $high : 0}]
         }
-        lappend words [format "%.7g %.6g" $time $value]
+        if {[number $value]} {
+            set value [format %.6g $value]
+        }
+        lappend words "[format %.7g $time] $value"
     }
-    return "$name $node 0 pwl([join $words { }])"
+    set lines {}
+    for {set index 0} {$index < [llength $words]} {incr index 4} {
+        lappend lines [join [lrange $words $index [expr {$index + 3}]] " "]
+    }
+    return "$name $node 0 pwl([join $lines "\n+ "])"
+}
+
+# Plan's sources and run length, as lines of the channel deck by first word
+proc blocks::channel_sources {plan high} {
+    set lines [dict create vin_source [pwl vin_source vin_source [dict get $plan input]] \
+        vsample [pwl vsample sample_d [dict get $plan sample] $high]]
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        dict set lines vbit$bit [pwl vbit$bit bit_d$bit [dict get $plan bits $bit] $high]
+    }
+    dict set lines tran "tran 1n [format %.7g [dict get $plan stop]]"
+    return $lines
 }
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-# Project deck without title and .end, .param lines replaced
-proc blocks::bench_body {path parameters {replace {}}} {
+# Project deck without title and .end, .param lines replaced. Options:
+# -lines {word text ...} replaces the line that starts with each word, and
+# its continuation lines, and -control drop leaves out the control section.
+proc blocks::bench_body {path parameters {replace {}} args} {
+    set options [dict merge {-lines {} -control keep} $args]
+    if {[dict size $options] != 2} {
+        error "blocks: unknown option among '$args'"
+    }
     set lines [split [string trimright [runs::include $path]] \n]
     if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
         error "blocks: $path does not end with .end"
     }
     set lines [lrange $lines 1 end-1]
+
+    # Parameters
     foreach {name value} $parameters {
         set found 0
         set index 0
@@ -738,6 +761,48 @@ proc blocks::bench_body {path parameters {replace {}}} {
             error "blocks: $path sets .param $name $found times, not once"
         }
     }
+
+    # Whole lines by first word
+    dict for {word text} [dict get $options -lines] {
+        set kept {}
+        set found 0
+        set skipping 0
+        foreach line $lines {
+            if {$skipping && [string match "+*" $line]} {
+                continue
+            }
+            set skipping 0
+            if {[string equal -nocase [lindex [split [string trim $line]] 0] $word]} {
+                lappend kept $text
+                incr found
+                set skipping 1
+                continue
+            }
+            lappend kept $line
+        }
+        if {$found != 1} {
+            error "blocks: $path starts $found lines with $word, not one"
+        }
+        set lines $kept
+    }
+
+    # Control section
+    switch -- [dict get $options -control] {
+        keep {}
+        drop {
+            set first [lsearch -regexp $lines {(?i)^\.control\M}]
+            set last [lsearch -regexp $lines {(?i)^\.endc\M}]
+            if {$first < 0 || $last < $first
+                    || [llength [lsearch -all -regexp $lines {(?i)^\.(control|endc)\M}]] != 2} {
+                error "blocks: $path holds no single control section"
+            }
+            set lines [lreplace $lines $first $last]
+        }
+        default {
+            error "blocks: -control is keep or drop, not '[dict get $options -control]'"
+        }
+    }
+
     set text [join $lines \n]
     foreach {old new} $replace {
         if {[string first $old $text] < 0} {
@@ -748,104 +813,24 @@ proc blocks::bench_body {path parameters {replace {}}} {
     return $text
 }
 
-# Channel with the comparator in reset. The run starts from a DC operating
-# point at start_level (0.55 V), where it converged at all four corners
-# with KLU, while at 0.75 to 1.0 V it failed at some. The bias then needs
-# no power-up ramp.
 proc blocks::channel_deck {vdd vddh plan waveform} {
-    variable start_level
-    set body [list \
-        [runs::include benches/solver.inc] \
-        "vvddh vddh 0 {vddh}" \
-        "vvdd  vdd  0 {vdd}" \
-        "vref_source vref_source 0 1.0" \
-        "rref vref_source vref 10" \
-        "vclk clk_pin 0 0" \
-        "vidle idle_d 0 {vdd}" \
-        "vtrim_mid trim_mid 0 {vdd}" \
-        [pwl vin_source vin_source [dict get $plan input]] \
-        "rin vin_source vin 1k" \
-        [pwl vsample sample_d [dict get $plan sample] $vdd]]
-    for {set bit 9} {$bit >= 0} {incr bit -1} {
-        lappend body [pwl vbit$bit bit_d$bit [dict get $plan bits $bit] $vdd]
-    }
-    lappend body \
-        "xdut vddh vdd 0 vref vin clk_pin trim_mid 0 0 0 0" \
-        "+ sample_d idle_d bit_d9 bit_d8 bit_d7 bit_d6 bit_d5 bit_d4 bit_d3 bit_d2 bit_d1 bit_d0" \
-        "+ dec_d clk_d rivet_analog" \
-        ".nodeset v(xdut.xchannel.xdrv.hi)=0.545 v(xdut.xchannel.xdrv.lo)=0.455" \
-        [runs::include spice/channel.spice] \
-        [runs::include spice/rivet_analog.spice] \
-        [runs::include_kit_cells] \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "save v(xdut.xchannel.top) v(xdut.xchannel.vcm) v(vref)" \
-        "tran 1n [format %.7g [dict get $plan stop]]" \
-        "wrdata $waveform v(xdut.xchannel.top) v(xdut.xchannel.vcm) v(vref)" \
-        ".endc"
+    set body [bench_body benches/model_channel.sp [list vddh $vddh] \
+        [list "wrdata model_channel.dat" "wrdata $waveform"] -lines [channel_sources $plan $vdd]]
     return [runs::deck "blocks_channel.sp   channel steps for the held curve, settling and bit weights" \
-        $vdd $vddh $body]
+        $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
-# Floating top plate, switch open, array at the sampling code
-proc blocks::top_network {} {
-    variable driver_level
-    return [list \
-        "vvddh vddh 0 {vddh}" \
-        "vvdd  vdd  0 {vdd}" \
-        "vref_source vref_source 0 1.0" \
-        "rref vref_source vref 10" \
-        "vout out 0 $driver_level" \
-        "vsample_h  sample_h  0 0" \
-        "vsample_hb sample_hb 0 {vddh}" \
-        "xsw vddh 0 out top sample_h sample_hb sample_switch" \
-        "vcode_high code_high 0 {vdd}" \
-        "xdac vref vdd 0 top vcm code_high 0 0 0 0 0 0 0 0 0 cdac" \
-        "xcmp vdd 0 top vcm clk dec outn comparator" \
-        "xcmp_load outn_load outn vdd 0 sg13g2_inv_1" \
-        "xbuf_dec dec_d dec vdd 0 sg13g2_buf_2" \
-        "cw_dec dec 0 5f" \
-        [runs::include_kit_cells]]
-}
-
-# Top-plate capacitance table
 proc blocks::cap_deck {vdd vddh} {
-    variable cap_levels
-    variable cap_frequency
-    set body [concat [top_network] [list \
-        "vclk clk 0 0" \
-        "vtop top 0 dc 0 ac 1" \
-        ".control" \
-        "set num_threads=1" \
-        "foreach level $cap_levels" \
-        "alter vtop dc = \$level" \
-        "ac lin 1 $cap_frequency $cap_frequency" \
-        "let cap = -imag(i(vtop)) / (2 * pi * $cap_frequency)" \
-        "echo \"cap_top \$level \$&cap\"" \
-        "destroy all" \
-        "end" \
-        ".endc"]]
-    return [runs::deck "blocks_cap.sp   small-signal capacitance of the floating top plate" $vdd $vddh $body]
+    set body [bench_body benches/model_cap.sp [list vddh $vddh]]
+    return [runs::deck "blocks_cap.sp   small-signal capacitance of the floating top plate" \
+        $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
-# One decision at a DC top-plate level. The top plate is set through
-# 1 MOhm, which holds it for microseconds, so it floats through the
-# decision and takes the kick as in the channel. The clock passes the
-# bench and macro buffers and the NOR gate of the macro, because the kick
-# and with it the offset follow the clock edge (0.65 mV from a 100 ps
-# source edge at typical, 0.24 mV through the gates, as in the channel).
+# The session makes its own decisions, so the deck's control section is left out
 proc blocks::comparator_deck {vdd vddh} {
-    variable common
-    set body [concat [top_network] [list \
-        "vclk clk_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)" \
-        "xclk_pin clk_pin clk_source vdd 0 sg13g2_buf_4" \
-        "xclk_buf clk_d clk_pin vdd 0 sg13g2_buf_4" \
-        "xclk_cmp clk clk_d 0 vdd 0 sg13g2_nor2_2" \
-        "vinput input 0 $common" \
-        "rtop input top 1meg"]]
-    return [runs::deck "blocks_comparator.sp   comparator decision at a DC top-plate level" $vdd $vddh $body]
+    set body [bench_body benches/model_comparator.sp [list vddh $vddh] {} -control drop]
+    return [runs::deck "blocks_comparator.sp   comparator decision at a DC top-plate level" \
+        $vdd $vddh [list $body [runs::include_kit_cells]]]
 }
 
 # The model's runs start in the project folder, not the run folder, so the
@@ -884,7 +869,6 @@ proc blocks::check_operating_point {log} {
 
 # Comparator offset in one ngspice session
 proc blocks::comparator_offset {vdd vddh} {
-    variable common
     variable evaluate_time
     variable offset_window
     variable offset_steps
@@ -930,9 +914,8 @@ proc blocks::decision {level} {
     return [expr {$gap > 0 ? 1 : 0}]
 }
 
-# Block simulations of one corner. The channel transient runs beside the
-# other decks, two ngspice runs at a time.
-proc blocks::simulate {vdd vddh seed} {
+# Plan of the channel transient at the held levels and the settling step
+proc blocks::bench_plan {} {
     variable start_level
     variable held_levels
     variable step_levels
@@ -940,10 +923,6 @@ proc blocks::simulate {vdd vddh seed} {
     variable step_from
     variable step_to
     variable step_track
-    variable low_units
-    set directory $::env(SIGNOFF_DIR)
-
-    # Channel transient
     set segments {}
     foreach level $held_levels {
         lappend segments [list $level $long_track [expr {$level in $step_levels}]]
@@ -952,7 +931,16 @@ proc blocks::simulate {vdd vddh seed} {
         error "blocks: the held levels must end at the settling step's start, $step_from V"
     }
     lappend segments [list $step_to $step_track 0] [list $step_to $long_track 0]
-    set plan [channel_plan $start_level $segments]
+    return [channel_plan $start_level $segments]
+}
+
+# Block simulations of one corner. The channel transient runs beside the
+# other decks, two ngspice runs at a time.
+proc blocks::simulate {vdd vddh seed} {
+    set directory $::env(SIGNOFF_DIR)
+
+    # Channel transient
+    set plan [bench_plan]
     set waveform_path [file join $directory blocks_channel.dat]
     file delete $waveform_path
     set channel_run [runs::start blocks_channel [channel_deck $vdd $vddh $plan $waveform_path]]
