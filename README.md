@@ -14,8 +14,11 @@ input range is 0.15 to 1.0 V.
 The signal path is shown below. Sampling is on the CDAC top plate, and the
 comparator compares the top plate with VCM = 0.55 VREF. The comparator is
 clocked only in the ten decision cycles of each conversion (idle from the
-control holds it in reset otherwise). The driver, with its trim, and the
-bias are drawn, and every bench simulates their extracted netlists.
+control holds it in reset otherwise). Every block of the diagram except
+the array and the SAR control is drawn: the bias, the driver with its
+trim, the level shifter (one cell in six places), the sampling switch and
+the comparator. Every bench simulates their extracted netlists, and the
+array from its schematic.
 
 ```
           VDDH (sg13_hv)                              VDD (sg13_lv)
@@ -113,25 +116,41 @@ value.
 
 ## 4 Layout
 
-The driver with its trim pairs, divider and decoupling, and the bias, are
-drawn by short Magic Tcl scripts (`layout/driver.tcl`, `layout/bias.tcl`)
-that place the kit's own device generators and wire them. Both pass the
-kit's DRC and match their schematics in signoff's LVS, and both are
-extracted with capacitance only. Magic writes every finger as a device of
+The bias, the driver with its trim pairs, divider and decoupling, the
+level shifter, the sampling switch and the comparator are drawn by short
+Magic Tcl scripts (`layout/*.tcl`, with the drawing procedures that they
+share in `layout/devices.tcl`) that place the kit's own device generators
+and wire them. Every one passes the kit's DRC and matches its schematic in
+signoff's LVS. The benches simulate them extracted with capacitance only,
+and the switch's row in the core configuration is judged on signoff's own
+extraction with resistance, because contact and strap resistance add to
+its on-resistance. The comparator's input pair is a two-dimensional common
+centroid, its latch, reset and capacitor pairs are mirrored about the
+cell's axis, and the switch's charge dummy is interleaved with the pass
+NMOS. Magic writes every finger as a device of
 its own, so `make extracted` merges parallel fingers into whole devices
 (`scripts/merge_fingers.tcl`, which keeps every extracted capacitor) before
 the benches simulate them. A script of the project's own
 (`scripts/layout_rules.py`) measures LU.b and the wide-metal spacing on
-both GDS files. The pictures below are written by `make layout-png`.
+every drawn GDS. The pictures below are written by `make layout-png`.
 
 | Block | Area | Picture |
 |---|---|---|
 | driver | 263.0 x 132.5 um (34857 um2) | `doc/driver_layout.png` |
-| bias | 75.5 x 63.9 um (4818 um2) | `doc/bias_layout.png` |
+| bias | 75.3 x 64.0 um (4818 um2) | `doc/bias_layout.png` |
+| comparator | 51.3 x 40.0 um (2050 um2) | `doc/comparator_layout.png` |
+| level_shifter | 36.0 x 15.4 um (554 um2) | `doc/level_shifter_layout.png` |
+| sample_switch | 27.2 x 10.6 um (289 um2) | `doc/sample_switch_layout.png` |
 
 ![driver](doc/driver_layout.png)
 
 ![bias](doc/bias_layout.png)
+
+![comparator](doc/comparator_layout.png)
+
+![level shifter](doc/level_shifter_layout.png)
+
+![sampling switch](doc/sample_switch_layout.png)
 
 The SAR control is placed and routed by the stock OpenROAD flow
 (OpenROAD-flow-scripts, ihp-sg13g2 platform) at 80 MHz, as about 150 cells
@@ -167,8 +186,8 @@ library for d_cosim, the synthesized control on kit cells).
 
 `make signoff` runs the whole sign-off of the macro, and `.ci/run` does what
 CI does: it installs the packages, runs `make test`, runs `signoff run` on
-`signoff/rivet.toml` (the macro, kind models) and `signoff/core.toml` (kind analog: the
-drawn driver and bias, and one row on each block still to be drawn), and
+`signoff/rivet.toml` (the macro, kind models) and `signoff/core.toml` (kind analog: one
+row on each drawn block, and the array's rows on its schematic), and
 prints `signoff/pending`. The
 targets below run outside CI, and the design notes or the datasheet record
 their results.
@@ -188,13 +207,13 @@ The sources are laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: a device list (`*.cell`) per cell and the schematic that `gen_schematic.tcl` writes from it, or for the driver and the comparator a drawing (`*.draw`) that `draw_schematic.tcl` turns into a wired schematic |
+| `xschem/` | leaf cells: a device list (`*.cell`) per cell and the schematic that `gen_schematic.tcl` writes from it, or for the driver, the comparator, the level shifter and the switch a drawing (`*.draw`) that `draw_schematic.tcl` turns into a wired schematic |
 | `spice/` | hand-written upper levels: `channel.spice`, `rivet_analog.spice` |
-| `layout/` | Magic Tcl scripts of the drawn blocks and the EXTBlock step for rppd |
+| `layout/` | Magic Tcl scripts of the drawn blocks, their shared drawing procedures and the EXTBlock step for rppd |
 | `rtl/` | SAR control in SystemVerilog and its one-vector d_cosim wrapper |
 | `flow/` | OpenROAD flow configuration and SDC of the SAR control |
 | `model/` | real-number model of the converter around the unchanged SAR control, its runner, the logic testbench and the reset test |
-| `benches/` | ngspice decks and the fixtures that command benches include |
+| `benches/` | ngspice decks, among them the model's block decks (`model_channel.sp`, `model_cap.sp`, `model_comparator.sp`, each run alone by `signoff sim signoff/rivet.toml model_channel` and so on), and the fixtures and control includes that decks and command benches share |
 | `scripts/` | command benches, post scripts, the finger merge, the merge of the array's units, the layout rule script and the Tcl measurement library |
 | `tests/` | tcltest suite, its cases, the GDS case generator and the planted faults |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
