@@ -408,6 +408,30 @@ VDD 1.08 V and VDDH 3.6 V was 2.35. A 9 um pull-down gives 3.26.
 An L = 1 um cross-coupled PMOS was too weak, and the fall at slow_hot took
 1.77 ns. L = 0.7 um and balanced output inverters give 1.46 ns.
 
+5.3 Delay on the extraction
+---------------------------
+
+The first drawing kept the schematic's sizes and gave 2.63 ns at slow_hot
+on its extraction (1.39 ns on the schematic). About 15 fF of wiring sat on
+node_a and node_b, mostly coupling to the outputs and to each other, which
+swing the other way, and the rising node had only a 0.5/0.7 um PMOS to lift
+it. The load could not be strengthened alone at a current ratio of 3.26.
+Empty tracks and rails now separate node_a and node_b from the nets that
+swing against them, and each gate bus of the output inverters runs beside
+an output that moves with it. The pull-downs went to 18 um (8 fingers,
+A A B B B B A A) and the loads to 1 um together, which keeps the ratio at
+3.55 at ss, -40 C and 1.08/3.6 V, and the output NMOS to 3 um. The
+extraction then gives 1.70 ns at slow_hot (core_shifter).
+
+5.4 Thin-oxide devices in the kit's guard ring
+----------------------------------------------
+
+The sg13_lv inverter inside the generator's guard ring failed M1.b at the
+top gate bar and M1.d at the bottom gate contact. Turning the bottom
+contact off failed pSD.i and pSD.j instead. The ring is now drawn without
+contacts on its top side (gtc 0), and the bottom contact gets a wider
+Metal1 island.
+
 6 Sampling switch
 =================
 
@@ -439,6 +463,22 @@ comparator offset of +0.27 mV and VCM 0.06 mV low. The dummy over-compensated
 the switch charge. At 17.6 um the pedestal at 0.55 V is about +0.6 mV, which
 cancels the other parts (17 um gave -0.11 mV and 15 um -2.49 mV in the same
 deck).
+
+6.4 Drawing the switch
+----------------------
+
+The first strap plates over the pass devices failed V1.b, M1.b and M2.e
+(0.24 um beside a wide line). The via columns now line up with the strip
+buses' vias and keep 0.15 um from the gate buses. Interleaving the dummy
+with the pass NMOS needs one finger width, so the pass NMOS became 7
+fingers of 4.4 um (30.8 um) beside the dummy's 4 fingers of 4.4 um. On
+signoff's extraction with resistance the switch has 115.4 Ohm at slow_hot
+and 1.0 V, 1.8 Ohm above its schematic (113.7 Ohm), so contacts and straps
+take half of the margin that the wider pass device gave. A hand deck at
+typical (an ideal 0.55 V on a, 4.1 pF on b) moved the pedestal by
+-0.23 mV with the new pass width. The resistance extraction ran through
+signoff here, although an earlier note on the tools said that Magic
+extracts capacitance only.
 
 
 7 Converter
