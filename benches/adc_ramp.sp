@@ -18,7 +18,9 @@ vin_ramp vin_source 0 pwl(0 0.15 2050n 0.15 6650n 1.0)
 set num_threads=1
 save v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5)
 + v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-tran 1n 6800n
+* The largest step is 20 ns, as in the other converter decks, for the
+* quiet power-up
+tran 1n 6800n 0 20n
 
 let conversions = 24
 .include $ROOT/benches/conversion_loop.ctl

@@ -153,6 +153,9 @@ proc runs::conversion_loop {count} {
 # times from first_conversion and prints a line per conversion. source is
 # the line of the input source vin_source; saves adds vectors to those
 # that the conversion lines read, and measures adds lines after the run.
+# The largest step is 20 ns, not the 1 ns default, because the idle time
+# before first_conversion ran at 1 ns steps and took most of the DC set's
+# runs. The truncation error sets the step once the clock runs.
 proc runs::converter_deck {title vdd vddh source first_conversion stop count {saves {}} {measures {}}} {
     set saved [concat {v(vin_source) v(sample_d) v(valid) v(dout9) v(dout8) v(dout7)
         v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)} $saves]
@@ -167,7 +170,7 @@ proc runs::converter_deck {title vdd vddh source first_conversion stop count {sa
         ".control" \
         "set num_threads=1" \
         "save [join $saved { }]" \
-        "tran 1n $stop"]
+        "tran 1n $stop 0 20n"]
     if {$measures ne ""} {
         lappend body $measures
     }
