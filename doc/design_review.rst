@@ -357,10 +357,14 @@ on-resistance at every corner. The findings are in the table below.
      - The model bench writes its channel, capacitance and comparator
        decks as Tcl strings, so they cannot be opened and run as decks.
      - moderate
-     - Not done yet. The decks move to benches/ as plain decks together
-       with the drawn sampling path, and the model's figures must stay the
-       same at every corner.
-     - The model bench's figures at every corner, once the decks move.
+     - The decks are plain decks under benches/ (model_channel.sp,
+       model_cap.sp, model_comparator.sp, with the top-plate network shared
+       in top_plate.inc), which blocks.tcl reads and parameterises through
+       bench_body. Each runs alone through signoff sim.
+     - The model bench's printed figures and parameter files, equal byte
+       for byte before and after the move at all four corners (signoff sim
+       of the model bench on 150f0cc and on the moved decks, both on the
+       same netlists), and the bench_body cases of tests/blocks.test.
    * - T6
      - Row R2 named a CDAC generator that the project does not hold, and
        the reason of row sequence_spread still said that the sequence
@@ -448,14 +452,19 @@ the benches. The findings are in the table below.
        and cannot see the contact and strap resistance that the drawing
        adds.
      - serious
-     - The switch's row is to be judged on an extraction with resistance
-       once the switch is drawn.
-     - Core row switch_ron, pending until the switch is drawn.
+     - The switch is drawn, and its row is judged on signoff's own
+       extraction with resistance (parasitics = "rc" for that cell in the
+       core configuration), which adds 1.8 Ohm at slow_hot and 1.0 V.
+     - Core row switch_ron, and the planted fault that takes two pass
+       fingers out of the layout and the device list.
    * - P5
      - The drawn top plate had no parasitic budget, and 1.0 V converts only
        while the attenuation a stays at least 0.9.
      - serious
      - The top-plate wiring and shield are budgeted at 0.2 pF, and
        core_cdac prints a, which must stay at least 0.91 at every corner.
+       The drawn switch (11 fF on b) and comparator (16 fF on inp) take
+       their part of the budget from their extractions, and the array's
+       estimate keeps the other 173 fF.
      - core_cdac's attenuation figure, and conversion_ramp with its last
        conversion at 1.0 V.
