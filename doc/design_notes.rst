@@ -393,6 +393,26 @@ slow_cold (4.07 to 4.40 ns) from the extra load on the clock gate.
 A 16 um input pair took 5.02 ns at 0.1 mV at slow_cold, because the pair's
 current limits speed there. A 24 um pair takes 4.40 ns.
 
+4.6 Drawing the comparator
+--------------------------
+
+At L = 0.13 um the 0.55 um gate pads of the shared finger-row procedure
+overlap at the 0.51 um finger pitch, which joined every gate of the input
+pair to the dummies, so LVS shorted inp, inn and tail. The pads are now
+sized from the pitch, and neighbouring fingers on one gate share a bar. The
+narrow pads and the kit's lower gate bar on single fingers then gave 69
+Metal1 minimum-area errors, which the shared bars and a taller lower bar
+removed. The procedures draw the driver's GDS unchanged.
+
+Two planted faults were tried before the one that the core configuration
+holds, and the drawn noise row caught neither: the integration capacitors
+left out of the layout and the device list gave 180.2 uV at typical and
+200.3 uV at slow_hot, and the upper row of the input pair left out gave
+124.6 and 139.7 uV, all under 250 uV. The row therefore does not guard the
+integration capacitors on its own. The fault that is kept crosses the
+outer pair of each row to the other input in both files, which LVS passes
+and which gives 331 uV at typical (218 uV at slow_cold).
+
 5 Level shifter
 ===============
 
