@@ -227,8 +227,10 @@ proc strip_plate {net cx l nf strips bottom top left right anchor} {
 # Plain device: tied gates, source and drain buses, ring bus
 # ----------------------------------------------------------------------------
 
-# options: more generator parameters, such as botc 0
-proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}} {options {}}} {
+# options: more generator parameters, such as botc 0. flip puts the drain
+# on the odd strips, which mirrors a device of odd finger count while its
+# buses keep their order.
+proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}} {options {}} {flip 0}} {
     place $name $type $cx $cy [list w $w l $l nf $nf guard 1 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0 {*}$options]
     set half  [ring_half $l $nf]
@@ -263,10 +265,6 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}}
 
     # source and drain
     if {$w >= 1.0} {
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$k % 2 ? "S" : "D"}]
-        }
         # wide fingers: thin buses a quarter in from the ends, clear of
         # the gate and ring buses
         set top [expr {$w / 2.0 - 0.07}]
@@ -279,7 +277,7 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}}
             set source_y [snap [expr {$cy - $w / 4.0}]]
         }
         for {set k 0} {$k <= $nf} {incr k} {
-            via1 [strip_x $cx $l $nf $k] [expr {$k % 2 ? $source_y : $drain_y}]
+            via1 [strip_x $cx $l $nf $k] [expr {($k + $flip) % 2 ? $source_y : $drain_y}]
         }
         bus $drain  $drain_y  $left $right $height
         bus $source $source_y $left $right $height
@@ -287,6 +285,9 @@ proc mos {name type w l nf cx cy drain gate source bulk {ext 0.3} {gate_span {}}
         # too short for two buses: drain leaves left, source right
         via1 $first $cy
         via1 $last  $cy
+        if {$flip} {
+            lassign [list $drain $source] source drain
+        }
         bus $drain  $cy $left [expr {$first + 0.145}]
         bus $source $cy [expr {$last - 0.145}] $right
     }
