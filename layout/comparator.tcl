@@ -16,17 +16,37 @@ source [file join [file dirname [info script]] devices.tcl]
 # stay on their own side. NMOS devices sit below one metal4 channel and PMOS
 # devices above it; the capacitors lie under the NMOS row. NMOS risers are
 # metal3, PMOS risers and capacitor strips metal5, so the two kinds never
-# cross. Mirrored nets share a track, and the empty slots (-) give the two
-# output tracks the same neighbours.
+# cross.
+#
+# A slot of the channel holds either one net of both halves across the
+# whole width or a mirrored pair, the left net on the left half and its twin
+# on the right. The cross-coupled pairs take four slots each: NMOS drains,
+# NMOS gates, PMOS gates and PMOS drains from the bottom up. Two crossings
+# on the axis join drains and gates, and as each net takes the metal3 link
+# in one and the metal4 jog in the other, both nets carry the same wiring.
 
 set l          0.13
 set ext        0.3
 set gap        0.8
 set track_pitch 0.6
 
-set slots {vss input integ clk tail - outp set_p regen_p regen_n set_n outn - sr_mid vdd}
-array set slot_of {
-    inp input  inn input  integ_p integ  integ_n integ  sr_mid_p sr_mid  sr_mid_n sr_mid
+set slots {
+    vss
+    {inp inn}
+    {integ_p integ_n}
+    tail
+    clk
+    {set_p set_n}
+    {regen_p regen_n}
+    {regen_n regen_p}
+    {regen_n regen_p}
+    {regen_p regen_n}
+    {outn outp}
+    {outp outn}
+    {outp outn}
+    {outn outp}
+    {sr_mid_n sr_mid_p}
+    vdd
 }
 
 set cap_top    9.7
@@ -39,7 +59,10 @@ set channel_base [expr {$nmos_top + 1.0}]
 array set track_y {}
 set index 0
 foreach slot $slots {
-    set track_y($slot) [snap [expr {$channel_base + 0.5 + $index * $track_pitch}]]
+    set y [snap [expr {$channel_base + 0.5 + $index * $track_pitch}]]
+    lassign [concat $slot $slot] left right
+    lappend track_y($left,left) $y
+    lappend track_y($right,right) $y
     incr index
 }
 set pmos_base [snap [expr {$channel_base + 1.0 + $index * $track_pitch + 0.5}]]
@@ -48,16 +71,35 @@ set pmos_base [snap [expr {$channel_base + 1.0 + $index * $track_pitch + 0.5}]]
 # Risers and tracks
 # ----------------------------------------------------------------------------
 # Every vertical shape is kept as {layer left bottom right top net}, and
-# shapes of different nets closer than 0.21 um stop the script.
+# shapes of different nets closer than 0.21 um stop the script. A riser
+# lands on the track of its net on its own half, metal3 on the lower and
+# metal5 on the upper where the net has two, and one on the axis on a
+# track that spans both halves.
 
 array set track_x {}
 set shapes {}
 
-proc track_of {net} {
-    global slot_of track_y
-    set slot [expr {[info exists slot_of($net)] ? $slot_of($net) : $net}]
-    if {![info exists track_y($slot)]} {error "no track for $net"}
-    return $track_y($slot)
+proc half {x} {
+    return [expr {$x < 0 ? "left" : "right"}]
+}
+
+proc track_of {net x {layer metal3}} {
+    global track_y
+    foreach side {left right} {
+        set tracks($side) [expr {[info exists track_y($net,$side)] ? $track_y($net,$side) : {}}]
+    }
+    if {$x == 0} {
+        if {[llength $tracks(left)] != 1 || $tracks(left) != $tracks(right)} {error "no track across the axis for $net"}
+        return $tracks(left)
+    }
+    set ys $tracks([half $x])
+    if {$ys eq {}} {error "no track for $net on the [half $x]"}
+    return [lindex $ys [expr {$layer eq "metal3" ? 0 : "end"}]]
+}
+
+proc track_point {net y x} {
+    global track_x
+    lappend track_x($net,$y) $x
 }
 
 proc keep {layer left bottom right top net} {
@@ -77,10 +119,10 @@ proc stack {x y net} {
     }
 }
 
-proc riser {net x group_buses layer} {
-    global track_x
+# bottom, if given, carries the riser further down, as far as its twin's
+proc riser {net x group_buses layer {bottom {}}} {
     set x [snap $x]
-    set ys {}
+    set ys $bottom
     foreach item $group_buses {
         lassign $item bus_net y left right
         if {$bus_net ne $net || $x < $left + 0.15 || $x > $right - 0.15} continue
@@ -91,14 +133,50 @@ proc riser {net x group_buses layer} {
         }
         lappend ys $y
     }
-    if {$ys eq {}} {error "riser of $net at $x meets no bus"}
-    set track [track_of $net]
+    if {[llength $ys] == [llength $bottom]} {error "riser of $net at $x meets no bus"}
+    set track [track_of $net $x $layer]
     lappend ys $track
     set low  [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     keep $layer [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}] $net
     if {$layer eq "metal3"} {via3 $x $track} else {via4 $x $track}
-    lappend track_x($net) $x
+    track_point $net $track $x
+}
+
+# Crossing of a cross-coupled pair on the axis between the tracks low and
+# high. The first net runs from the left on low to the right on high
+# through a metal3 link under the gap between the tracks; the second goes
+# the mirror way on metal4, its tracks reaching the axis and joined by a
+# short jog.
+proc crossing {first second low high} {
+    global track_y
+    foreach {net side y} [list $first left $low $first right $high $second right $low $second left $high] {
+        if {$y ni $track_y($net,$side)} {error "$net has no track at $y on the $side"}
+    }
+    set reach  0.6
+    set middle [snap [expr {($low + $high) / 2.0}]]
+
+    via3 -$reach $low
+    via3 $reach $high
+    keep metal3 [expr {-$reach - 0.1}] [expr {$low - 0.145}] [expr {-$reach + 0.1}] [expr {$middle + 0.1}] $first
+    keep metal3 [expr {-$reach - 0.1}] [expr {$middle - 0.1}] [expr {$reach + 0.1}] [expr {$middle + 0.1}] $first
+    keep metal3 [expr {$reach - 0.1}] [expr {$middle - 0.1}] [expr {$reach + 0.1}] [expr {$high + 0.145}] $first
+    track_point $first $low -$reach
+    track_point $first $high $reach
+
+    keep metal4 -0.15 [expr {$low - 0.15}] 0.15 [expr {$high + 0.15}] $second
+    track_point $second $low 0
+    track_point $second $high 0
+}
+
+# Metal4 jog between the two gate tracks of a net at their outer end
+proc join_gates {net side low high} {
+    global track_x
+    set xs [concat $track_x($net,$low) $track_x($net,$high)]
+    set x  [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+    keep metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}] $net
+    track_point $net $low $x
+    track_point $net $high $x
 }
 
 proc check_shapes {} {
@@ -117,13 +195,26 @@ proc check_shapes {} {
     }
 }
 
+# A short track grows away from the axis, so that mirrored tracks stay
+# mirrored
 proc draw_tracks {} {
     global track_x
-    foreach net [array names track_x] {
-        set xs    [lsort -real $track_x($net)]
-        set y     [track_of $net]
+    foreach key [lsort [array names track_x]] {
+        lassign [split $key ,] net y
+        set xs    [lsort -real $track_x($key)]
         set left  [expr {[lindex $xs 0] - 0.15}]
-        set right [expr {max([lindex $xs end] + 0.15, $left + 1.0)}]
+        set right [expr {[lindex $xs end] + 0.15}]
+        set short [expr {1.0 - ($right - $left)}]
+        if {$short > 0} {
+            if {$right <= 0.15} {
+                set left [expr {$left - $short}]
+            } elseif {$left >= -0.15} {
+                set right [expr {$right + $short}]
+            } else {
+                set left  [expr {$left - $short / 2.0}]
+                set right [expr {$right + $short / 2.0}]
+            }
+        }
         keep metal4 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}] $net
     }
 }
@@ -132,19 +223,14 @@ proc draw_tracks {} {
 # Devices
 # ----------------------------------------------------------------------------
 # side is -1 on the left, 1 on the right and 0 on the axis. A right-hand
-# device of one finger takes drain and source swapped, so that its strips
-# mirror those of its left-hand twin, and every right-hand device has its
-# risers in the reverse order.
+# device of odd finger count is drawn flipped, so that its strips mirror
+# those of its left-hand twin, and every right-hand device has its risers
+# in the reverse order.
 
 proc device {name type w nf cx cy drain gate source bulk side} {
     global l ext
-    set first $drain
-    set second $source
-    if {$side > 0 && $nf % 2} {
-        set first $source
-        set second $drain
-    }
-    set group [mos $name $type $w $l $nf $cx $cy $first $gate $second $bulk $ext]
+    set flip [expr {$side > 0 && $nf % 2}]
+    set group [mos $name $type $w $l $nf $cx $cy $drain $gate $source $bulk $ext {} {} $flip]
 
     set nets {}
     foreach net [list $drain $gate $source $bulk] {
@@ -215,12 +301,32 @@ foreach row {0 1} first {integ_p integ_n} second {integ_n integ_p} {
     lappend pair_buses {*}$row_buses
 }
 
+# The lower row's top gate bus faces the upper row's ring bus, so the upper
+# row's top gate bus gets a vss bus at the same distance
+set row_cy    [list [expr {$nmos_base + 1.5 * $nmos_h}] [expr {$nmos_base + 2.5 * $nmos_h}]]
+set gate_gap  [expr {([lindex $row_cy 1] - 1.665) - ([lindex $row_cy 0] + 1.22)}]
+set shield_y  [snap [expr {[lindex $row_cy 1] + 1.22 + $gate_gap}]]
+set row_half  [expr {[ring_half $l $pair_nf] + $ext}]
+bus vss $shield_y -$row_half $row_half 0.2
+lappend pair_buses [list vss $shield_y -$row_half $row_half]
+
+# The common centroid puts inp's and inn's lowest buses at different
+# heights, and so integ_p's and integ_n's. Each riser of a pair starts at
+# least as low as the lower row's strip bus of the given net, so that both
+# cross the same strip buses.
 set centre_buses [concat $tail_buses $pair_buses]
-foreach {net x} {
-    vss     -1.3  tail    -0.6  clk      0.0  tail     0.6  vss      1.3
-    integ_p -2.4  integ_n  2.4  inp     -3.6  inn      3.6
-} {
+foreach {net x} {vss -1.3  tail -0.6  clk 0.0  tail 0.6  vss 1.3} {
     riser $net $x $centre_buses metal3
+}
+foreach {net twin x lowest} {integ_p integ_n 2.4 integ_n  inp inn 3.6 tail} {
+    set bottom {}
+    foreach item $pair_buses {
+        lassign $item bus_net y
+        if {$bus_net eq $lowest} {lappend bottom $y}
+    }
+    set bottom [snap [expr {[tcl::mathfunc::min {*}$bottom] - 0.2}]]
+    riser $net -$x $centre_buses metal3 $bottom
+    riser $twin $x $centre_buses metal3 $bottom
 }
 
 # ----------------------------------------------------------------------------
@@ -240,8 +346,13 @@ set nmos_right [mirrored_row sg13_lv_nmos $nmos_top [expr {$pair_half + $gap}] {
 # PMOS row: resets, latch, inverters, output latch
 # ----------------------------------------------------------------------------
 
-device M_reset_tail sg13_lv_pmos 1 1 0 [snap [expr {$pmos_base + [mos_height sg13_lv_pmos 1] / 2.0}]] \
-    tail clk vdd vdd 0
+# The tail reset on the axis takes its clk and tail risers in mirrored
+# pairs and vdd on the axis, which leaves metal5 free at the crossings
+set reset_cy [snap [expr {$pmos_base + [mos_height sg13_lv_pmos 1] / 2.0}]]
+set reset_buses [mos M_reset_tail sg13_lv_pmos 1 $l 1 0 $reset_cy tail clk vdd vdd 0.85]
+foreach {net x} {tail -1.5  clk -0.95  vdd 0.0  clk 0.95  tail 1.5} {
+    riser $net $x $reset_buses metal5
+}
 set pmos_right [mirrored_row sg13_lv_pmos $pmos_base [expr {[mos_width sg13_lv_pmos $l 1] / 2.0 + $gap}] {
     {M_latch_p@ 2 2 regen_@  regen_~ vdd      vdd}
     {M_reset_r@ 1 1 regen_@  clk     vdd      vdd}
@@ -276,21 +387,29 @@ foreach {name side cx top_net bottom_net} {
         place ${name}_$suffix cap_cmim $x $cy [list w $side l $side]
 
         set bottom_x [snap [expr {$x + $sign * ($plate - 0.5)}]]
-        set y [track_of $bottom]
+        set y [track_of $bottom $bottom_x]
         keep metal5 [expr {$bottom_x - 0.5}] [expr {$cap_top - 1.0}] [expr {$bottom_x + 0.5}] [expr {$y + 0.145}] $bottom
         via4 $bottom_x $y
-        lappend track_x($bottom) $bottom_x
+        track_point $bottom $y $bottom_x
 
         set top_x [snap [expr {$x - $sign * ($side / 2.0 - 1.1)}]]
         rect metal6 [expr {$top_x - 0.9}] [expr {$cy + $side / 2.0 - 1.0}] [expr {$top_x + 0.9}] [expr {$pad_y + 0.9}]
         rect via5 [expr {$top_x - 0.31}] [expr {$pad_y - 0.31}] [expr {$top_x + 0.31}] [expr {$pad_y + 0.31}]
-        set y [track_of $top]
+        set y [track_of $top $top_x]
         keep metal5 [expr {$top_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$top_x + 0.5}] [expr {$y + 0.145}] $top
         via4 $top_x $y
-        lappend track_x($top) $top_x
+        track_point $top $y $top_x
     }
 }
 
+foreach {first second} {regen_p regen_n outn outp} {
+    lassign $track_y($first,left) drain_low drain_high
+    lassign $track_y($first,right) gate_low gate_high
+    crossing $first $second $drain_low $gate_low
+    crossing $second $first $gate_high $drain_high
+    join_gates $first 1 $gate_low $gate_high
+    join_gates $second -1 $gate_low $gate_high
+}
 draw_tracks
 check_shapes
 
@@ -298,10 +417,12 @@ check_shapes
 # Port and probe labels
 # ----------------------------------------------------------------------------
 
+# Each net on its first track, a split net on its left piece
 foreach net {vdd vss inp inn clk outp outn tail integ_p integ_n regen_p regen_n
         set_p set_n sr_mid_p sr_mid_n} {
-    set xs [lsort -real $track_x($net)]
-    set y  [track_of $net]
+    set key [lindex [lsort [array names track_x $net,*]] 0]
+    set y   [lindex [split $key ,] 1]
+    set xs  [lsort -real $track_x($key)]
     box values [expr {[lindex $xs 0] - 0.15}]um [expr {$y - 0.15}]um [expr {[lindex $xs end] + 0.15}]um [expr {$y + 0.15}]um
     label $net c metal4
 }
