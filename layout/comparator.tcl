@@ -24,6 +24,8 @@ source [file join [file dirname [info script]] devices.tcl]
 # NMOS gates, PMOS gates and PMOS drains from the bottom up. Two crossings
 # on the axis join drains and gates, and as each net takes the metal3 link
 # in one and the metal4 jog in the other, both nets carry the same wiring.
+# The crossings are not exact mirrors, so the regen crossings are kept away
+# from clk, between two vdd tracks that give both the same surroundings.
 
 set l          0.13
 set ext        0.3
@@ -37,15 +39,16 @@ set slots {
     tail
     clk
     {set_p set_n}
-    {regen_p regen_n}
-    {regen_n regen_p}
-    {regen_n regen_p}
-    {regen_p regen_n}
     {outn outp}
     {outp outn}
     {outp outn}
     {outn outp}
     {sr_mid_n sr_mid_p}
+    vdd
+    {regen_p regen_n}
+    {regen_n regen_p}
+    {regen_n regen_p}
+    {regen_p regen_n}
     vdd
 }
 
@@ -73,8 +76,8 @@ set pmos_base [snap [expr {$channel_base + 1.0 + $index * $track_pitch + 0.5}]]
 # Every vertical shape is kept as {layer left bottom right top net}, and
 # shapes of different nets closer than 0.21 um stop the script. A riser
 # lands on the track of its net on its own half, metal3 on the lower and
-# metal5 on the upper where the net has two, and one on the axis on a
-# track that spans both halves.
+# metal5 on the upper where the net has two, and one on the axis on the
+# lowest track that spans both halves.
 
 array set track_x {}
 set shapes {}
@@ -89,8 +92,8 @@ proc track_of {net x {layer metal3}} {
         set tracks($side) [expr {[info exists track_y($net,$side)] ? $track_y($net,$side) : {}}]
     }
     if {$x == 0} {
-        if {[llength $tracks(left)] != 1 || $tracks(left) != $tracks(right)} {error "no track across the axis for $net"}
-        return $tracks(left)
+        if {$tracks(left) eq {} || $tracks(left) != $tracks(right)} {error "no track across the axis for $net"}
+        return [lindex $tracks(left) 0]
     }
     set ys $tracks([half $x])
     if {$ys eq {}} {error "no track for $net on the [half $x]"}
@@ -139,8 +142,17 @@ proc riser {net x group_buses layer {bottom {}}} {
     set low  [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     keep $layer [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}] $net
-    if {$layer eq "metal3"} {via3 $x $track} else {via4 $x $track}
-    track_point $net $track $x
+
+    # a riser on the axis joins every track of its net that it passes
+    set tracks $track
+    if {$x == 0} {
+        global track_y
+        set tracks [lmap y $track_y($net,left) {expr {$y >= $low && $y <= $high ? $y : [continue]}}]
+    }
+    foreach y $tracks {
+        if {$layer eq "metal3"} {via3 $x $y} else {via4 $x $y}
+        track_point $net $y $x
+    }
 }
 
 # Crossing of a cross-coupled pair on the axis between the tracks low and
@@ -347,7 +359,8 @@ set nmos_right [mirrored_row sg13_lv_nmos $nmos_top [expr {$pair_half + $gap}] {
 # ----------------------------------------------------------------------------
 
 # The tail reset on the axis takes its clk and tail risers in mirrored
-# pairs and vdd on the axis, which leaves metal5 free at the crossings
+# pairs, clear of the crossings, and its vdd riser down the axis to the
+# lower vdd track
 set reset_cy [snap [expr {$pmos_base + [mos_height sg13_lv_pmos 1] / 2.0}]]
 set reset_buses [mos M_reset_tail sg13_lv_pmos 1 $l 1 0 $reset_cy tail clk vdd vdd 0.85]
 foreach {net x} {tail -1.5  clk -0.95  vdd 0.0  clk 0.95  tail 1.5} {
@@ -401,6 +414,10 @@ foreach {name side cx top_net bottom_net} {
         track_point $top $y $top_x
     }
 }
+
+# The lower vdd track reaches only as far as the crossings need
+track_point vdd [lindex $track_y(vdd,left) 0] -1.85
+track_point vdd [lindex $track_y(vdd,left) 0] 1.85
 
 foreach {first second} {regen_p regen_n outn outp} {
     lassign $track_y($first,left) drain_low drain_high
