@@ -20,12 +20,15 @@ source [file join [file dirname [info script]] devices.tcl]
 #
 # A slot of the channel holds either one net of both halves across the
 # whole width or a mirrored pair, the left net on the left half and its twin
-# on the right. The cross-coupled pairs take four slots each: NMOS drains,
-# NMOS gates, PMOS gates and PMOS drains from the bottom up. Two crossings
-# on the axis join drains and gates, and as each net takes the metal3 link
-# in one and the metal4 jog in the other, both nets carry the same wiring.
+# on the right. A cross-coupled pair takes a drain slot, a gate slot and
+# two short stubs at the axis, on which no riser lands. Two crossings on the
+# axis join drains and gates, and as each net takes the metal3 link in one
+# and the metal4 jog in the other, both nets carry the same wiring.
+#
 # The crossings are not exact mirrors, so the regen crossings are kept away
-# from clk, between two vdd tracks that give both the same surroundings.
+# from clk, between two vdd tracks that give both the same surroundings,
+# and the empty slot (-) keeps the output stubs off the lower vdd track.
+# sr_mid parts the two output tracks, which couple strongly when adjacent.
 
 set l          0.13
 set ext        0.3
@@ -40,15 +43,16 @@ set slots {
     clk
     {set_p set_n}
     {outn outp}
-    {outp outn}
-    {outp outn}
-    {outn outp}
     {sr_mid_n sr_mid_p}
-    vdd
+    {outp outn}
+    {outp outn stub}
+    {outn outp stub}
+    -
+    {vdd vdd stub}
     {regen_p regen_n}
     {regen_n regen_p}
-    {regen_n regen_p}
-    {regen_p regen_n}
+    {regen_n regen_p stub}
+    {regen_p regen_n stub}
     vdd
 }
 
@@ -60,12 +64,14 @@ set nmos_top   [expr {$nmos_base + 3 * $nmos_h}]
 set channel_base [expr {$nmos_top + 1.0}]
 
 array set track_y {}
+set stubs {}
 set index 0
 foreach slot $slots {
     set y [snap [expr {$channel_base + 0.5 + $index * $track_pitch}]]
-    lassign [concat $slot $slot] left right
+    lassign [concat $slot $slot] left right kind
     lappend track_y($left,left) $y
     lappend track_y($right,right) $y
+    if {$kind eq "stub"} {lappend stubs $y}
     incr index
 }
 set pmos_base [snap [expr {$channel_base + 1.0 + $index * $track_pitch + 0.5}]]
@@ -75,9 +81,8 @@ set pmos_base [snap [expr {$channel_base + 1.0 + $index * $track_pitch + 0.5}]]
 # ----------------------------------------------------------------------------
 # Every vertical shape is kept as {layer left bottom right top net}, and
 # shapes of different nets closer than 0.21 um stop the script. A riser
-# lands on the track of its net on its own half, metal3 on the lower and
-# metal5 on the upper where the net has two, and one on the axis on the
-# lowest track that spans both halves.
+# lands on the track of its net on its own half, and one on the axis on
+# the lowest track that spans both halves.
 
 array set track_x {}
 set shapes {}
@@ -86,8 +91,8 @@ proc half {x} {
     return [expr {$x < 0 ? "left" : "right"}]
 }
 
-proc track_of {net x {layer metal3}} {
-    global track_y
+proc track_of {net x} {
+    global track_y stubs
     foreach side {left right} {
         set tracks($side) [expr {[info exists track_y($net,$side)] ? $track_y($net,$side) : {}}]
     }
@@ -95,9 +100,9 @@ proc track_of {net x {layer metal3}} {
         if {$tracks(left) eq {} || $tracks(left) != $tracks(right)} {error "no track across the axis for $net"}
         return [lindex $tracks(left) 0]
     }
-    set ys $tracks([half $x])
+    set ys [lmap y $tracks([half $x]) {expr {$y in $stubs ? [continue] : $y}}]
     if {$ys eq {}} {error "no track for $net on the [half $x]"}
-    return [lindex $ys [expr {$layer eq "metal3" ? 0 : "end"}]]
+    return [lindex $ys 0]
 }
 
 proc track_point {net y x} {
@@ -137,7 +142,7 @@ proc riser {net x group_buses layer {bottom {}}} {
         lappend ys $y
     }
     if {[llength $ys] == [llength $bottom]} {error "riser of $net at $x meets no bus"}
-    set track [track_of $net $x $layer]
+    set track [track_of $net $x]
     lappend ys $track
     set low  [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
@@ -181,12 +186,16 @@ proc crossing {first second low high} {
     track_point $second $high 0
 }
 
-# Metal4 jog between the two gate tracks of a net at their outer end
-proc join_gates {net side low high} {
-    global track_x
-    set xs [concat $track_x($net,$low) $track_x($net,$high)]
-    set x  [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
-    keep metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}] $net
+# Joins a track to its stub at x, by a metal4 jog across the gap between
+# neighbours or a metal3 link under the tracks between
+proc join_stub {net x low high layer} {
+    if {$layer eq "metal3"} {
+        via3 $x $low
+        via3 $x $high
+        keep metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}] $net
+    } else {
+        keep metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}] $net
+    }
     track_point $net $low $x
     track_point $net $high $x
 }
@@ -420,12 +429,14 @@ track_point vdd [lindex $track_y(vdd,left) 0] -1.85
 track_point vdd [lindex $track_y(vdd,left) 0] 1.85
 
 foreach {first second} {regen_p regen_n outn outp} {
-    lassign $track_y($first,left) drain_low drain_high
-    lassign $track_y($first,right) gate_low gate_high
-    crossing $first $second $drain_low $gate_low
-    crossing $second $first $gate_high $drain_high
-    join_gates $first 1 $gate_low $gate_high
-    join_gates $second -1 $gate_low $gate_high
+    lassign $track_y($first,left) drain drain_stub
+    lassign $track_y($first,right) gate gate_stub
+    crossing $first $second $drain $gate
+    crossing $second $first $gate_stub $drain_stub
+    foreach net [list $first $second] side {-1 1} {
+        join_stub $net [expr {$side * 1.2}] $drain $drain_stub metal3
+        join_stub $net [expr {-$side * 1.2}] $gate $gate_stub metal4
+    }
 }
 draw_tracks
 check_shapes
