@@ -127,7 +127,7 @@ proc stack {x y net} {
     }
 }
 
-# bottom, if given, carries the riser further down, as far as its twin's
+# bottom, if given, carries the riser down at least that far
 proc riser {net x group_buses layer {bottom {}}} {
     set x [snap $x]
     set ys $bottom
@@ -162,9 +162,8 @@ proc riser {net x group_buses layer {bottom {}}} {
 
 # Crossing of a cross-coupled pair on the axis between the tracks low and
 # high. The first net runs from the left on low to the right on high
-# through a metal3 link under the gap between the tracks; the second goes
-# the mirror way on metal4, its tracks reaching the axis and joined by a
-# short jog.
+# through a metal3 link halfway between the tracks; the second goes the
+# mirror way on metal4, its tracks reaching the axis and joined by a jog.
 proc crossing {first second low high} {
     global track_y
     foreach {net side y} [list $first left $low $first right $high $second right $low $second left $high] {
@@ -332,9 +331,9 @@ bus vss $shield_y -$row_half $row_half 0.2
 lappend pair_buses [list vss $shield_y -$row_half $row_half]
 
 # The common centroid puts inp's and inn's lowest buses at different
-# heights, and so integ_p's and integ_n's. Each riser of a pair starts at
-# least as low as the lower row's strip bus of the given net, so that both
-# cross the same strip buses.
+# heights, and so integ_p's and integ_n's. Each riser of a pair reaches
+# past the lowest strip bus named with it (integ_n for the integ pair, tail
+# for the inputs), so that both cross the same strip buses.
 set centre_buses [concat $tail_buses $pair_buses]
 foreach {net x} {vss -1.3  tail -0.6  clk 0.0  tail 0.6  vss 1.3} {
     riser $net $x $centre_buses metal3
