@@ -13,9 +13,12 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 extracted: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
-# Magic writes rppd without EXTBlock, so every GDS gets it added afterwards
+# Magic writes rppd without EXTBlock, so every GDS gets it added afterwards.
+# An error in a layout script does not fail Magic, so the old GDS is removed
+# first and a script that stops early leaves none.
 build/gds/%.gds: layout/%.tcl layout/devices.tcl layout/extblock.py
 	@mkdir -p $(dir $@)
+	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath $<) < /dev/null > $*.magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
