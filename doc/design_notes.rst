@@ -413,6 +413,34 @@ integration capacitors on its own. The fault that is kept crosses the
 outer pair of each row to the other input in both files, which LVS passes
 and which gives 331 uV at typical (218 uV at slow_cold).
 
+4.7 Offset from unmirrored wiring
+---------------------------------
+
+The first drawing was mirrored in its placement but not in its wiring, and
+the model bench measured a comparator offset of 4.93 mV at typical against
+0.52 mV on the schematic. The converter then disagreed with the model by
+3 LSB (model_agreement), and the untrimmed channel offset without mismatch
+rose from 0.47 to 2.92 mV. The extraction's mirrored pairs differed by up
+to 1.2 fF, and by 0.6 to 0.7 fF from clk to integ and regen. A right-hand
+device with one finger had its drain and source swapped, which swapped its
+buses, and the full-width channel tracks gave mirrored nets different
+neighbours. The right-hand devices are now drawn flipped with their buses
+in the usual order, each mirrored pair shares one channel slot (p net on
+the left half, n net on the right), and each cross-coupled pair crosses
+twice on the axis, each net once on metal3 and once on metal4, between two
+vdd tracks and away from clk. Every mirrored coupling now agrees within
+0.05 fF. A scratch deck that bisects the trip point of the comparator
+alone (12 decisions, inn at 0.55 V) gave +0.085 mV on the extraction
+against +0.017 mV on the schematic (4.895 mV before), and the model bench
+at typical measured 1.06 mV in the channel with the model agreement back at
+1 LSB. The longer wiring moved the decision at 0.1 mV and slow_cold from
+4.75 to 4.94 ns in the same scratch deck, close to the 5 ns of the plan.
+The cell grew to 2142 um2.
+
+An error in a layout script does not fail Magic, so the first builds could
+extract a stale GDS. make now removes the old GDS before Magic runs, and a
+script that stops leaves no layout for the next step.
+
 5 Level shifter
 ===============
 
