@@ -454,7 +454,4 @@ foreach net {vdd vss inp inn clk outp outn tail integ_p integ_n regen_p regen_n
     label $net c metal4
 }
 
-select top cell
-puts "comparator bounding box [box values]"
-gds write comparator.gds
-quit -noprompt
+write_cell comparator

@@ -145,6 +145,21 @@ proc draw_tracks {} {
     }
 }
 
+# Label at the left end of a net's track
+proc track_label {index net} {
+    global track_y track_x
+    set lx [snap [lindex [lsort -real $track_x($index,$net)] 0]]
+    box values ${lx}um $track_y($index,$net)um ${lx}um $track_y($index,$net)um
+    label $net c metal4
+}
+
+proc write_cell {name} {
+    select top cell
+    puts "$name bounding box [box values]"
+    gds write $name.gds
+    quit -noprompt
+}
+
 # ----------------------------------------------------------------------------
 # MOS geometry of the kit's generator
 # ----------------------------------------------------------------------------

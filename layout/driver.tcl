@@ -413,14 +413,9 @@ foreach net {vddh vss inp inn out pbias nbias trim_h[4] trim_h[3] trim_h[2] trim
     foreach index {1 2 3} {
         if {[info exists track_x($index,$net)]} break
     }
-    set lx [snap [expr {[lindex [lsort -real $track_x($index,$net)] 0]}]]
-    box values ${lx}um $track_y($index,$net)um ${lx}um $track_y($index,$net)um
-    label $net c metal4
+    track_label $index $net
 }
 box values $spine(vref)um [snap [expr {$spine_high(vref) - 0.1}]]um $spine(vref)um [snap [expr {$spine_high(vref) - 0.1}]]um
 label vref c metal3
 
-select top cell
-puts "driver bounding box [box values]"
-gds write driver.gds
-quit -noprompt
+write_cell driver

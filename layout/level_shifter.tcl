@@ -156,12 +156,7 @@ draw_tracks
 # ----------------------------------------------------------------------------
 
 foreach net {vdd vddh vss in out outb in_b node_a node_b} {
-    set lx [lindex [lsort -real $track_x(1,$net)] 0]
-    box values ${lx}um $track_y(1,$net)um ${lx}um $track_y(1,$net)um
-    label $net c metal4
+    track_label 1 $net
 }
 
-select top cell
-puts "level_shifter bounding box [box values]"
-gds write level_shifter.gds
-quit -noprompt
+write_cell level_shifter

@@ -109,12 +109,7 @@ foreach net {a b} plate [list $plate_a $plate_b] {
     label $net c metal2
 }
 foreach net {vddh vss on onb dummy_gate} {
-    set lx [lindex [lsort -real $track_x(1,$net)] 0]
-    box values ${lx}um $track_y(1,$net)um ${lx}um $track_y(1,$net)um
-    label $net c metal4
+    track_label 1 $net
 }
 
-select top cell
-puts "sample_switch bounding box [box values]"
-gds write sample_switch.gds
-quit -noprompt
+write_cell sample_switch
