@@ -524,7 +524,9 @@ signoff's extraction with resistance the switch has 115.4 Ohm at slow_hot
 and 1.0 V, 1.8 Ohm above its schematic (113.7 Ohm), so contacts and straps
 take half of the margin that the wider pass device gave. A hand deck at
 typical (an ideal 0.55 V on a, 4.1 pF on b) moved the pedestal by
--0.23 mV with the new pass width. The resistance extraction ran through
+-0.23 mV with the new pass width. That deck is not the set-up behind the
+dummy's reason text (+0.6 mV at 0.55 V and typical), which was not measured
+again. The resistance extraction ran through
 signoff here, although an earlier note on the tools said that Magic
 extracts capacitance only.
 

@@ -9,14 +9,19 @@ source [file join $root scripts lib runs.tcl]
 # ----------------------------------------------------------------------------
 # Tester settings
 # ----------------------------------------------------------------------------
-# The search input sits half a nominal step above VCM, so the search stops on
-# the code nearest zero. Raising the code lowers the channel's trip point.
+# The search stops on the first code whose trip point lies below the search
+# input, so it leaves an offset between the input's height minus the local
+# step and the input's height. The input sits 1.0 mV above VCM, half of the
+# largest step seen at 27 C (2.1 mV, at the carry from code 15 to 16), where
+# half a nominal step (0.8 mV) left -1.34 mV on one sample. Raising the code
+# lowers the channel's trip point.
 # With the argument "step" the bench measures the trim step at -40, 27 and
 # 105 C instead, which no row judges, so it runs outside CI.
 
 set mode            [expr {[llength $argv] ? [lindex $argv 0] : "search"}]
 set vcm             0.55
 set nominal_step    1.6e-3
+set search_height   1.0e-3
 set step_nominal_mv [expr {$nominal_step * 1e3}]
 set code_bits       5
 set mid_code        16
@@ -149,7 +154,7 @@ if {$mode eq "step"} {
 # offsets, which rows judge, to 0.05 and 0.08 mV.
 
 set_temperature 27
-set search_input [expr {$vcm + $nominal_step / 2.0}]
+set search_input [expr {$vcm + $search_height}]
 set code [trim::search [list decision_at_code $search_input] $code_bits]
 
 set untrimmed [offset_mv $mid_code [expr {($code - $mid_code) * $step_nominal_mv}] 3.0 5]

@@ -266,17 +266,26 @@ measurements behind the changes that brought the run there.
 What is not met yet stands in `signoff/pending`, one row each with its
 reason, and CI prints that list after the sign-off. Every row of the
 macro's specification is met, and CI keeps within its time (section 7).
-The core configuration holds one row on each block still to be drawn.
-The level shifter's, the switch's and the comparator's rows (shifter_delay,
-switch_ron, comparator_noise_drawn) have no bench until their layouts
-exist. The array's rows (cdac_dnl, and cdac_attenuation of the project's
-own) are met on its schematic by the array bench (`benches/core_cdac.sp`)
-and stay on the list until the array is drawn. Each stays open in the
-sign-off, which ends in `SIGNOFF OPEN` while they are listed.
-Two findings stay open without a row: the rising full-range step at
-slow_hot meets its row but not the settling budget's slew, overshoot and
-time-constant terms (design notes 2.10), and the trim step averages
-1.41 mV, below the 1.5 to 1.7 mV that the plan sets (design notes 10).
+The core configuration holds one row on each drawn block and the array's
+two rows. The array's rows (cdac_dnl, and cdac_attenuation of the
+project's own) are met on its schematic by the array bench
+(`benches/core_cdac.sp`) and stay on the list until the array is drawn,
+so the core's sign-off ends in `SIGNOFF OPEN` while they are listed.
+These findings stay open without a row:
+
+- The rising full-range step at slow_hot meets its row but not the
+  settling budget's slew, overshoot and time-constant terms (design notes
+  2.10).
+- The trim step averages 1.41 mV, below the 1.5 to 1.7 mV that the plan
+  sets (design notes 10).
+- The drawn comparator decides a 0.1 mV input at slow_cold in 4.94 ns in a
+  scratch deck on its extraction, only 0.06 ns inside the 5 ns of the
+  plan. No CI bench measures the decision time (design notes 4.7).
+- The comparator's drawn noise row does not catch the integration
+  capacitors left out of the cell (design notes 4.6).
+- The charge dummy's reason text (a pedestal of +0.6 mV at 0.55 V) was not
+  measured again after the pass NMOS grew to 30.8 um (design notes 6.4).
+
 The design notes (`doc/design_notes.rst`) keep each design
 failure met so far with its cause and fix, and `doc/design_review.rst`
 keeps the findings of the design reviews with the run that covers each.
