@@ -22,7 +22,9 @@ SAR control in SystemVerilog runs the conversion. The driver, its bias and
 the switch run from VDDH on sg13_hv devices. The array, the comparator and
 the control run from VDD on sg13_lv devices.
 
-The block diagram is shown below.
+The block diagram is shown below. Every analog block in it except the
+array is drawn, and every figure of section 6 simulates their extracted
+layouts (section 11).
 
 ::
 
@@ -209,11 +211,13 @@ conversion can therefore start 10 us after VREF and the supplies are up.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit dad5543 (``signoff run signoff/rivet.toml`` and ``signoff run
-signoff/core.toml``). The driver and its bias are simulated from their
-extracted layouts (capacitance only, parallel fingers merged), and the
-switch, array, comparator, level shifters and interface cells from their
-schematics with junction areas and estimated wire loads. Rows marked model
+commit 6e2a1a6 (``signoff run signoff/rivet.toml`` and ``signoff run
+signoff/core.toml``), except the trim step, which make trim-step measured
+on the design before the comparator, switch and level shifters were drawn.
+The bias, driver, level shifters, switch and comparator are simulated from
+their extracted layouts (capacitance only, parallel fingers merged), and
+the array and the interface cells from their schematics with junction
+areas, the array with the rest of the top plate's 0.2 pF wiring budget. Rows marked model
 come from the real-number model of section 9, whose parameters the same run
 measured on those netlists at the same corner. Noise figures are estimates
 from .noise, because ngspice has no periodic noise analysis.
@@ -235,17 +239,17 @@ the row names.
      - Source
    * - driver settling, 0.5 V step, 45 ns
      - within +-0.5 mV
-     - 0.238 mV
+     - 0.235 mV
      - slow_hot, 1.0 to 0.5 V
      - extracted
    * - settling at 10 MS/s (stretch), 22.5 ns
      - within +-0.5 mV
-     - 10.35 mV, missed
+     - 9.76 mV, missed
      - slow_hot, 0.5 to 1.0 V
      - extracted
    * - settling of a full-range step, 45 and 50 ns (beyond the specification)
      - within +-0.5 mV
-     - 0.377 mV
+     - 0.341 mV
      - slow_hot, 0.15 to 1.0 V, 45 ns
      - extracted
    * - phase margin, track and hold
@@ -265,22 +269,22 @@ the row names.
      - extracted
    * - offset after trim, 30 samples
      - within +-1.2 mV
-     - 0.77 mV (-0.68 to +0.77)
+     - 0.96 mV (-0.40 to +0.96)
      - typical, 27 C
-     - extracted driver
+     - extracted
    * - offset before trim, 30 samples (reported)
      - none
-     - -8.9 to +15.6 mV, mean +1.16 mV
+     - -6.6 to +15.0 mV, mean +1.41 mV
      - typical, 27 C
-     - extracted driver
+     - extracted
    * - drift of the trimmed offset, -40 to 105 C
      - at most 3.5 mV
-     - 2.27 mV
+     - 2.34 mV
      - typical
-     - extracted driver
+     - extracted
    * - SNDR, -2 dBFS near 1 MHz
      - at least 56 dB
-     - 58.6 dB (58.6 to 59.4)
+     - 58.6 dB (58.6 to 59.3)
      - slow_hot
      - model
    * - SNDR (stretch)
@@ -295,17 +299,17 @@ the row names.
      - model and transistors
    * - transistor sine, 64 samples, noiseless
      - at least 54 dB
-     - 58.2 dB
+     - 57.9 dB
      - typical
      - transistors
    * - INL over a slow ramp, 24 conversions
      - at most 2 LSB
-     - 0.78 LSB
+     - 0.54 LSB
      - slow_hot
      - transistors
    * - power, both supplies at 5 MS/s
      - at most 3.5 mW
-     - 2.96 mW
+     - 2.97 mW
      - typical
      - transistors
    * - SAR control, self-checking bench
@@ -324,8 +328,8 @@ the row names.
      - 80 MHz, 5% derate
      - routed layout
 
-The power splits into 2.86 mW from VDDH (driver, bias and level shifters),
-0.03 mW from VDD for the analog side (comparator, array drivers and
+The power splits into 2.87 mW from VDDH (driver, bias and level shifters),
+0.04 mW from VDD for the analog side (comparator, array drivers and
 interface cells) and 0.07 mW for the synthesized control on kit cells.
 
 The project adds rows of its own, given in the next table.
@@ -340,11 +344,11 @@ The project adds rows of its own, given in the next table.
      - Where
    * - code spread of a monitoring sequence
      - at most 1 LSB
-     - 0 LSB
+     - 1 LSB
      - typical, 0.25, 0.95 and 0.55 V, three conversions each
    * - top plate quiet at the end of a long track
      - at most 1 mV
-     - 0.58 mV peak to peak
+     - 0.51 mV peak to peak
      - fast_cold, 1.0 V
    * - driver noise sampled on the array
      - at most 160 uV
@@ -352,7 +356,7 @@ The project adds rows of its own, given in the next table.
      - slow_hot, 0.575 V
    * - comparator input noise
      - at most 210 uV
-     - 130 uV
+     - 117 uV
      - slow_hot
    * - noise above 10 GHz
      - at most 1%
@@ -362,14 +366,14 @@ The project adds rows of its own, given in the next table.
      - 0.95 to 1.05
      - 1.0009
      - fast_cold
-   * - trim step at 27 C (reported, make trim-step)
+   * - trim step at 27 C (reported, make trim-step, before the sampling path was drawn)
      - none
      - 0.97 to 1.85 mV
      - typical, 30 samples
    * - LU.b and wide-metal spacing on the drawn GDS
      - 0
      - 0
-     - driver and bias
+     - every drawn block
 
 7 Transfer function
 ===================
@@ -377,10 +381,11 @@ The project adds rows of its own, given in the next table.
 The top plate samples VIN while the bottom plates sit at code 512, and the
 parasitic capacitance on the top plate attenuates the steps of the bottom
 plates by a = Ct/(Ct + Cp), where Ct is the array of 1024 units. Cp is
-0.316 to 0.318 pF at VCM (the 0.2 pF budget of the top-plate wiring and its
-shield, and device capacitance of the switch and the comparator that moves
-with the top-plate voltage), so a is 0.935 at fast_cold, 0.940 at typical
-and 0.945 at the slow corners. The conversion window reaches 1.0 V while a
+0.301 to 0.312 pF over the top plate's range at the four corners (the
+0.2 pF budget of the top-plate wiring and its shield, of which the drawn
+switch and comparator take 27 fF, and device capacitance of the switch and
+the comparator that moves with the top-plate voltage), so a is 0.938 at
+fast_cold, 0.943 at typical and 0.947 at the slow corners (core_cdac). The conversion window reaches 1.0 V while a
 is at least 0.9. VCM sits at 0.55 VREF, so the
 conversion window covers the whole input range with margin at both ends.
 The transfer therefore has a gain error and an offset that a system must
@@ -397,28 +402,28 @@ ideal line code = 1024 VIN / VREF, and from the model's own 24-point ramp.
      - Gain error (model)
      - Offset (model)
    * - typical
-     - 6.71%
-     - -90.0 LSB
-     - 6.59%
-     - -88.7 LSB
+     - 6.43%
+     - -88.9 LSB
+     - 6.31%
+     - -88.3 LSB
    * - slow_hot
-     - 6.14%
-     - -86.8 LSB
-     - 6.07%
+     - 5.92%
      - -85.8 LSB
+     - 5.70%
+     - -84.4 LSB
    * - slow_cold
-     - 6.08%
-     - -85.4 LSB
-     - 6.01%
-     - -85.0 LSB
+     - 5.85%
+     - -84.7 LSB
+     - 5.86%
+     - -84.8 LSB
    * - fast_cold
-     - 7.36%
-     - -93.7 LSB
-     - 7.24%
-     - -92.3 LSB
+     - 7.07%
+     - -92.6 LSB
+     - 6.91%
+     - -92.0 LSB
 
 The input-referred LSB is therefore about 0.92 mV. VIN = 0.15 V converts to
-codes 71 to 78 and VIN = 1.0 V to 1000 to 1005 over the corners. The first
+codes 72 to 78 and VIN = 1.0 V to 999 to 1004 over the corners. The first
 conversions after power-up read VCM up to 1.5 mV high (section 5).
 
 7.1 Array matching
@@ -468,20 +473,22 @@ The channel offset (driver, comparator, VCM divider and switch pedestal) is
 trimmed once at test, at 27 C, by a 5-bit code on TRIM[4:0]. The code acts
 on the driver's first-stage load through five binary-weighted auxiliary
 pairs driven from a divider of VREF, so the step (1.41 mV on average, 0.97
-to 1.85 mV over the samples at 27 C) changes by under 1% on average from
--40 to 105 C. Raising
+to 1.85 mV over the samples at 27 C beside the trimmed codes, and 2.1 mV
+at the carry from code 15 to 16 on one sample) changes by under 1% on
+average from -40 to 105 C. Raising
 the code lowers the channel's trip point. The tester takes the steps below.
 
-1. Hold the array at mid-scale and apply VIN = VCM + 0.8 mV, half a nominal
-   step above VCM.
+1. Hold the array at mid-scale and apply VIN = VCM + 1.0 mV, half of the
+   largest step seen over the samples at 27 C.
 2. Search, from the MSB down, for the smallest code at which the
    comparator decides that the input lies above its trip point.
-3. Store the code. It leaves at most half a step plus the step error.
+3. Store the code. It leaves an offset between 1.0 mV less the local step
+   and 1.0 mV, so within -1.1 to +1.0 mV for steps up to 2.1 mV.
 
-Over 30 mismatch samples the untrimmed offset spans -8.9 to +15.6 mV with a
-mean of +1.16 mV, and the trimmed offset -0.68 to +0.77 mV (the trim
+Over 30 mismatch samples the untrimmed offset spans -6.6 to +15.0 mV with a
+mean of +1.41 mV, and the trimmed offset -0.40 to +0.96 mV (the trim
 histogram in section 10). With the 27 C code, the trimmed offset of each
-sample moves by at most 2.27 mV from -40 to 105 C. The step is measured
+sample moves by at most 2.34 mV from -40 to 105 C. The step is measured
 outside CI (make trim-step, design notes section 10).
 
 9 Model and noise
@@ -508,38 +515,39 @@ conversion.
      - Comparator offset
      - Model SNDR
    * - typical
-     - 134 uV
-     - 123 uV
+     - 135 uV
+     - 110 uV
      - 32 uV
-     - +0.25 mV
-     - 58.7 dB
+     - +1.06 mV
+     - 58.8 dB
    * - slow_hot
-     - 148 uV
-     - 130 uV
+     - 145 uV
+     - 117 uV
      - 34 uV
-     - +0.23 mV
-     - 58.5 dB
+     - +0.75 mV
+     - 58.6 dB
    * - slow_cold
-     - 109 uV
-     - 76 uV
+     - 112 uV
+     - 73 uV
      - 27 uV
-     - +0.20 mV
-     - 59.4 dB
+     - +0.64 mV
+     - 59.3 dB
    * - fast_cold
-     - 123 uV
-     - 108 uV
+     - 127 uV
+     - 103 uV
      - 30 uV
-     - +0.29 mV
-     - 59.2 dB
+     - +1.28 mV
+     - 59.1 dB
 
 The model converts a 4096-sample coherent sine (819 cycles, 0.99976 MHz, at
 -2 dBFS of the 1.0 V span around 0.575 V) for its SNDR, and it converts the
 DC set, which the transistors convert in the same bench: 0.15, 0.99 and
 1.0 V and three inputs a quarter LSB apart around each of the model's
 transitions at 1/4, 1/2 and 3/4 of the scale. The transistors convert the
-set in four runs side by side (the range ends, then the three inputs
-around each transition), each from its own power-up, and the model
-converts the same four lists, each from its own reset. The codes agree
+set in three runs side by side (0.15 V with the inputs around the first
+transition, those around the second, and those around the third with 0.99
+and 1.0 V), each from its own power-up, and the model converts the same
+three lists, each from its own reset. The codes agree
 within 1 LSB at every corner. The model's transitions lie about half an LSB
 from the transistors', because the model takes VCM from the operating
 point without the comparator's kick during the decisions.
@@ -587,15 +595,20 @@ Untrimmed and trimmed offset over the 30 mismatch samples at typical:
 11 Layout
 =========
 
-The driver with its trim pairs, divider and decoupling, and the bias, are
-drawn by Magic Tcl scripts that place the kit's device generators, with the
-input pair in a 2-D common centroid and the trim pairs in common centroid
-in their own well. Both pass the kit's DRC and match their schematics in
-LVS. The rest of the macro is not drawn yet. The table gives the drawn
-blocks and their own rows, from ``signoff run signoff/core.toml`` in the
-same CI run. Neither block has an N+ area beyond 20 um of a substrate tie
-(LU.b) or a gap under the wide-metal space, as a script of the project's own
-measures on the GDS.
+Every analog block except the array is drawn by a Magic Tcl script that
+places the kit's device generators. The driver's input pair is a 2-D
+common centroid and its trim pairs a common centroid in their own well.
+The comparator's input pair is a 2-D common centroid, and its latch, reset
+and capacitor pairs are mirrored about the cell's axis. The switch's
+charge dummy is interleaved with the pass NMOS, and one level-shifter cell
+serves the sample phase and the five trim bits. Every block passes the
+kit's DRC and matches its schematic in LVS. The array is not drawn yet.
+The table gives the drawn blocks and their own rows, from ``signoff run
+signoff/core.toml`` in the same CI run. The switch's row is judged on an
+extraction with resistance, the others on extractions with capacitance
+only. No block has an N+ area beyond 20 um of a substrate tie (LU.b) or a
+gap under the wide-metal space, as a script of the project's own measures
+on the GDS.
 
 .. list-table::
    :header-rows: 1
@@ -607,9 +620,24 @@ measures on the GDS.
      - 263.0 x 132.5 um
      - open-loop DC gain with the drawn bias at 0.15, 0.575 and 1.0 V, at least 66 dB: 84.1 dB at slow_hot, 0.15 V
    * - bias
-     - 75.5 x 63.9 um
+     - 75.3 x 64.0 um
      - current 10 us after VDDH with the drawn driver as load, 1 and 100 us ramps, at least 5 uA: 11.1 uA at slow_hot, 1 us
+   * - comparator
+     - 51.3 x 41.8 um
+     - input-referred noise from .noise at the integration operating point, at most 250 uV rms: 117 uV at slow_hot
+   * - level_shifter
+     - 36.0 x 15.4 um
+     - larger of the two delays into the switch's gates, at most 2 ns: 1.70 ns at slow_hot
+   * - sample_switch
+     - 27.2 x 10.6 um
+     - on-resistance at 0.15, 0.575 and 1.0 V, at most 120 Ohm: 115.4 Ohm at slow_hot, 1.0 V (extracted with resistance)
 
 .. image:: driver_layout.png
 
 .. image:: bias_layout.png
+
+.. image:: comparator_layout.png
+
+.. image:: level_shifter_layout.png
+
+.. image:: sample_switch_layout.png

@@ -695,6 +695,26 @@ most 2.27 mV) still meet their rows. A longer middle divider resistor
 landing. The steps of single samples spread well beyond the nominal step,
 because each step is the difference of two mismatched auxiliary pairs.
 
+10.1 Trimmed offset past 1.2 mV on one sample
+---------------------------------------------
+
+With the drawn comparator, switch and level shifter in place, sample 24 of
+the trim bench stopped on code 16 with -1.336 mV left, against 1.2 mV. A
+scratch run of the same sample that bisected the trip point at codes 13 to
+17 gave 3.446, 2.280, 0.787, -1.317 and -2.810 mV, so its step at the carry
+from code 15 to code 16 is 2.10 mV, against 1.17 to 1.49 mV at the others.
+The search input sat half a nominal step (0.8 mV) above VCM, and code 15's
+trip point lay within a bisection step of it, so the search took code 16.
+The search stops on the first code whose trip point lies below the search
+input, so it leaves an offset between the input's height minus the local
+step and the input's height. The input now sits 1.0 mV above VCM, half of
+the largest step seen, which bounds the residual to -1.1 to +1.0 mV for
+steps up to 2.1 mV. The extractions hold other devices than the
+schematics (merged fingers, in another order), so a fixed seed no longer
+gives each device the draw it had, and the samples' untrimmed offsets
+changed (-6.6 to +15.0 mV, mean +1.42 mV, against -8.9 to +15.6 mV), which
+brought this sample to the carry.
+
 11 Bench time
 =============
 
@@ -1055,6 +1075,35 @@ The clean-clone CI run of dad5543 with these changes passed the macro's
 sign-off (the core's ends open on the blocks not drawn yet) in 28.7
 minutes and 198.7 CPU-minutes. Its spec runs took 22.1 minutes, the
 sequence's three runs 94 s, and the faults 5.2 minutes.
+
+11.10 CI time with the drawn sampling path
+-----------------------------------------
+
+The drawn comparator, level shifter and switch add three small core
+benches, two core faults and three more cells to DRC, LVS and the layout
+rules. Their extractions cost the macro's converter decks almost nothing:
+the ramp deck at typical, run to 3 us (power-up and four conversions),
+took 74,985 Newton iterations with all three extracted and 74,838 with all
+three from their schematics.
+
+The settle, ramp and converter decks ran their quiet power-up and every
+idle stretch before the first conversion at the 1 ns default largest step.
+A 20 ns largest step leaves the steps to the truncation error. At typical
+the settle run took 24,531 iterations against 29,309, and its error moved
+from 0.1010 to 0.1007 mV. The model bench at typical gave the same DC-set
+codes and the same printed figures, and its three DC-set runs ended after
+100, 135 and 157 s against 171, 201 and 247 s.
+
+The first clean-clone CI run of this landing (1ffc176) took 49.0 minutes
+and 323.7 CPU-minutes and failed only offset_trimmed (section 10.1). The
+host ran much slower than in the run of dad5543. The settle deck of
+0395d34 at typical, timed alone on one core, took 58 and 64 s, and eight
+copies at once took 72 to 78 s each, while the same bench's runs took 39
+to 50 s on eight loaded cores in the run of dad5543. This factor of about
+1.6 accounts for the rise from 198.7 CPU-minutes, so the run's length on
+this host does not measure a change of the design. The last run, of
+6e2a1a6, took 44.7 minutes and 307.2 CPU-minutes (section 7
+of the README).
 
 12 Model
 ========
