@@ -561,12 +561,12 @@ against step size, which comes from ``make settling-sweep`` (two
 ``signoff sim`` runs of the settle bench on the same design).
 
 Settling at slow_hot, top plate during the track after a 0.5 V rising step
-(extracted driver):
+(extracted blocks, schematic array):
 
 .. image:: settling_waveform.png
 
 Settling error 45 ns after steps from 0.1 to 0.85 V from 0.15 V, rising
-and falling, at typical and slow_hot (extracted driver). The 0.85 V steps
+and falling, at typical and slow_hot (extracted blocks, schematic array). The 0.85 V steps
 span the whole input range, as a multiplexed monitor meets them at every
 track start.
 
