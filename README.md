@@ -287,7 +287,8 @@ These findings stay open without a row:
 
 - The last CI run took 44.7 minutes and 307.2 CPU-minutes on a host that
   ran about 1.6 times slower than that of the previous run, against 30
-  minutes and 200 CPU-minutes (section 7, design notes 11.10).
+  minutes and 200 CPU-minutes (section 7, design notes 11.10). It stands
+  in `signoff/pending` as the project's own row ci_time.
 - The rising full-range step at slow_hot meets its row but not the
   settling budget's slew, overshoot and time-constant terms (design notes
   2.10).
