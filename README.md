@@ -283,7 +283,7 @@ two rows. The array's rows (cdac_dnl, and cdac_attenuation of the
 project's own) are met on its schematic by the array bench
 (`benches/core_cdac.sp`) and stay on the list until the array is drawn,
 so the core's sign-off ends in `SIGNOFF OPEN` while they are listed.
-These findings stay open without a row:
+These findings stay open, the first in `signoff/pending` and the others without a row:
 
 - The last CI run took 44.7 minutes and 307.2 CPU-minutes on a host that
   ran about 1.6 times slower than that of the previous run, against 30
