@@ -105,7 +105,7 @@ proc track_of {net x} {
     return [lindex $ys 0]
 }
 
-proc track_point {net y x} {
+proc slot_point {net y x} {
     global track_x
     lappend track_x($net,$y) $x
 }
@@ -156,7 +156,7 @@ proc riser {net x group_buses layer {bottom {}}} {
     }
     foreach y $tracks {
         if {$layer eq "metal3"} {via3 $x $y} else {via4 $x $y}
-        track_point $net $y $x
+        slot_point $net $y $x
     }
 }
 
@@ -177,12 +177,12 @@ proc crossing {first second low high} {
     keep metal3 [expr {-$reach - 0.1}] [expr {$low - 0.145}] [expr {-$reach + 0.1}] [expr {$middle + 0.1}] $first
     keep metal3 [expr {-$reach - 0.1}] [expr {$middle - 0.1}] [expr {$reach + 0.1}] [expr {$middle + 0.1}] $first
     keep metal3 [expr {$reach - 0.1}] [expr {$middle - 0.1}] [expr {$reach + 0.1}] [expr {$high + 0.145}] $first
-    track_point $first $low -$reach
-    track_point $first $high $reach
+    slot_point $first $low -$reach
+    slot_point $first $high $reach
 
     keep metal4 -0.15 [expr {$low - 0.15}] 0.15 [expr {$high + 0.15}] $second
-    track_point $second $low 0
-    track_point $second $high 0
+    slot_point $second $low 0
+    slot_point $second $high 0
 }
 
 # Joins a track to its stub at x, by a metal4 jog across the gap between
@@ -195,8 +195,8 @@ proc join_stub {net x low high layer} {
     } else {
         keep metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}] $net
     }
-    track_point $net $low $x
-    track_point $net $high $x
+    slot_point $net $low $x
+    slot_point $net $high $x
 }
 
 proc check_shapes {} {
@@ -217,7 +217,7 @@ proc check_shapes {} {
 
 # A short track grows away from the axis, so that mirrored tracks stay
 # mirrored
-proc draw_tracks {} {
+proc draw_slot_tracks {} {
     global track_x
     foreach key [lsort [array names track_x]] {
         lassign [split $key ,] net y
@@ -411,7 +411,7 @@ foreach {name side cx top_net bottom_net} {
         set y [track_of $bottom $bottom_x]
         keep metal5 [expr {$bottom_x - 0.5}] [expr {$cap_top - 1.0}] [expr {$bottom_x + 0.5}] [expr {$y + 0.145}] $bottom
         via4 $bottom_x $y
-        track_point $bottom $y $bottom_x
+        slot_point $bottom $y $bottom_x
 
         set top_x [snap [expr {$x - $sign * ($side / 2.0 - 1.1)}]]
         rect metal6 [expr {$top_x - 0.9}] [expr {$cy + $side / 2.0 - 1.0}] [expr {$top_x + 0.9}] [expr {$pad_y + 0.9}]
@@ -419,13 +419,13 @@ foreach {name side cx top_net bottom_net} {
         set y [track_of $top $top_x]
         keep metal5 [expr {$top_x - 0.5}] [expr {$pad_y - 0.5}] [expr {$top_x + 0.5}] [expr {$y + 0.145}] $top
         via4 $top_x $y
-        track_point $top $y $top_x
+        slot_point $top $y $top_x
     }
 }
 
 # The lower vdd track reaches only as far as the crossings need
-track_point vdd [lindex $track_y(vdd,left) 0] -1.85
-track_point vdd [lindex $track_y(vdd,left) 0] 1.85
+slot_point vdd [lindex $track_y(vdd,left) 0] -1.85
+slot_point vdd [lindex $track_y(vdd,left) 0] 1.85
 
 foreach {first second} {regen_p regen_n outn outp} {
     lassign $track_y($first,left) drain drain_stub
@@ -437,7 +437,7 @@ foreach {first second} {regen_p regen_n outn outp} {
         join_stub $net [expr {-$side * 1.2}] $gate $gate_stub metal4
     }
 }
-draw_tracks
+draw_slot_tracks
 check_shapes
 
 # ----------------------------------------------------------------------------
