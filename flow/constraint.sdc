@@ -29,12 +29,12 @@ set_load 0.010 [all_outputs]
 # Port delays
 # ----------------------------------------------------------------------------
 # The comparator is clocked from the clk net ahead of this block's tree
-# (NOR of clk and idle), so every port delay counts from the edge at the
-# clk port. dec resolves after the falling edge at 6.25 ns, 4.4 ns for the
-# decision at slow_cold plus the clock gate and the dec buffer, and returns
-# to its reset level just after the next rising edge.
+# (clock gate on clk and idle), so every port delay counts from the edge at
+# the clk port. dec is valid 11.8 ns after the rising edge: the decision
+# bench's slowest corner (slow_cold, a 0.3 mV decision) rounded up. dec
+# holds its value from one decision to the next.
 
-set_input_delay -clock clk -max 11.0 [get_ports dec]
+set_input_delay -clock clk -max 11.8 [get_ports dec]
 set_input_delay -clock clk -min 0.2  [get_ports dec]
 set_input_delay -clock clk -max 2.0  [get_ports rst_n]
 set_input_delay -clock clk -min 0.2  [get_ports rst_n]
