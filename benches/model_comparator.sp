@@ -25,6 +25,13 @@ xclk_cmp clk clk_d 0 vdd 0 sg13g2_nor2_2
 vinput input 0 {common}
 rtop   input top 1meg
 
+* The output latch holds its state through the reset half, and the
+* operating point leaves it at its balanced midpoint, where a node set does
+* not move it. Started there, it falls to one side during the decision and
+* kicks the regeneration nodes by more than the offset being measured, so
+* every decision starts from a held 0.
+.ic v(dec)=0 v(outn)={vdd}
+
 .control
 set num_threads=1
 
