@@ -61,21 +61,21 @@ xcvcm vcm 0     cap_cmim w=59.4u l=59.4u m=1
 * ----------------------------------------------------------------------------
 cw_port  dec_d     0 2.9f
 xport    dec_buf   dec_d     vdd 0 sg13g2_buf_1
-cw_buf   dec_buf   0 27.3f
+cw_buf   dec_buf   0 29.3f
 xnand    nand_y    dec_buf   vdd       vdd 0 sg13g2_nand2_1
-cw_nand  nand_y    0 5.9f
+cw_nand  nand_y    0 3.9f
 xoai     oai_y     nand_y    0         vdd vdd 0 sg13g2_o21ai_1
-cw_oai   oai_y     0 5.4f
+cw_oai   oai_y     0 4.4f
 xmux     d         oai_y     0         0   vdd 0 sg13g2_mux2_1
 cw_mux   d         0 0.7f
 xflop    q         flop_clk  d         reset_b vdd 0 sg13g2_dfrbpq_1
 xq_load  q_load    q         vdd 0 sg13g2_inv_1
 
-cw_clk   clk_d     0 7.5f
+cw_clk   clk_d     0 6.5f
 xtree0   tree      clk_d     vdd 0 sg13g2_buf_4
-cw_tree0 tree      0 23.5f
+cw_tree0 tree      0 22.5f
 xtree1   flop_clk  tree      vdd 0 sg13g2_buf_4
-cw_tree1 flop_clk  0 25.4f
+cw_tree1 flop_clk  0 23.4f
 
 * Read times, carried to the control block
 vread_step     read_step     0 {step_edge - 1n}

@@ -299,7 +299,7 @@ proc mirrored_row {type base start devices} {
 # neighbours.
 
 set tail_cy [expr {$nmos_base + $nmos_h / 2.0}]
-set tail_buses [mos xM_tail sg13_lv_nmos 2 $l 3 0 $tail_cy tail clk vss vss $ext]
+set tail_buses [mos xM_tail sg13_lv_nmos 2 $l 5 0 $tail_cy tail clk vss vss $ext]
 
 set pair_nf 14
 set pair_buses {}
@@ -357,9 +357,9 @@ foreach {net twin x lowest} {integ_p integ_n 2.4 integ_n  inp inn 3.6 tail} {
 set pair_half [expr {[ring_half $l $pair_nf] + $ext}]
 set nmos_right [mirrored_row sg13_lv_nmos $nmos_top [expr {$pair_half + $gap}] {
     {M_latch_n@ 2   2 regen_@ regen_~ integ_@ vss}
-    {M_inv_n_@  0.5 1 set_@   regen_@ vss     vss}
-    {M_sr_na_~  1   1 out~    set_@   vss     vss}
-    {M_sr_nb_~  1   1 out~    out@    vss     vss}
+    {M_inv_n_@  1   1 set_@   regen_@ vss     vss}
+    {M_sr_na_~  2   1 out~    set_@   vss     vss}
+    {M_sr_nb_~  2   1 out~    out@    vss     vss}
 }]
 
 # ----------------------------------------------------------------------------
@@ -378,9 +378,9 @@ set pmos_right [mirrored_row sg13_lv_pmos $pmos_base [expr {[mos_width sg13_lv_p
     {M_latch_p@ 2 2 regen_@  regen_~ vdd      vdd}
     {M_reset_r@ 1 1 regen_@  clk     vdd      vdd}
     {M_reset_i@ 2 1 integ_@  clk     vdd      vdd}
-    {M_inv_p_@  1 1 set_@    regen_@ vdd      vdd}
-    {M_sr_pa_~  2 1 sr_mid_~ set_@   vdd      vdd}
-    {M_sr_pb_~  2 1 out~     out@    sr_mid_~ vdd}
+    {M_inv_p_@  2 1 set_@    regen_@ vdd      vdd}
+    {M_sr_pa_~  2 2 sr_mid_~ set_@   vdd      vdd}
+    {M_sr_pb_~  2 2 out~     out@    sr_mid_~ vdd}
 }]
 
 # One well under the whole row

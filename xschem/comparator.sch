@@ -13,11 +13,13 @@ C {ipin.sym} 860 0 0 0 {name=p4 lab=inn}
 C {ipin.sym} -860 150 0 0 {name=p5 lab=clk}
 C {opin.sym} 2130 35 0 0 {name=p6 lab=outp}
 C {opin.sym} 2130 -265 0 0 {name=p7 lab=outn}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M_tail l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.44p ad=1.44p ps=9.44u pd=9.44u hide_texts=true}
-T {M_tail 6u/0.13u ng=3
-limits pair current at tt and
-ff, raises gm over Id} 12 124 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=M_tail l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.2p ad=2.2p ps=14.2u pd=14.2u hide_texts=true}
+T {M_tail 10u/0.13u ng=5
+pair current for a 0.3 mV
+decision ahead of the flop's
+setup at slow_cold, limited at
+tt and ff for gm over Id} 12 124 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 0 0 0 {name=M_in_p l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.16p ad=4.56p ps=33.16u pd=28.56u hide_texts=true}
 T {M_in_p 24u/0.13u ng=12
@@ -81,57 +83,62 @@ C {sg13g2_pr/cap_cmim.sym} 420 30 0 0 {name=C_kick_n model=cap_cmim w=3.7u l=3.7
 T {C_kick_n 3.7u x 3.7u
 21 fF, clk edge cancels most
 of the kick} 435 2 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -400 0 0 {name=M_inv_p_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
-T {M_inv_p_p 1u/0.13u ng=1
-light, state-free load on
-regen} 1112 -426 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -260 0 0 {name=M_inv_n_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u hide_texts=true}
-T {M_inv_n_p 0.5u/0.13u ng=1
-light, state-free load on
-regen} 1145 -286 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -100 0 0 {name=M_inv_p_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
-T {M_inv_p_n 1u/0.13u ng=1
-light, state-free load on
-regen} 1145 -126 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 40 0 0 {name=M_inv_n_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u hide_texts=true}
-T {M_inv_n_n 0.5u/0.13u ng=1
-light, state-free load on
-regen} 1145 14 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -100 0 0 {name=M_sr_pa_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -400 0 0 {name=M_inv_p_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
-T {M_sr_pa_p 2u/0.13u ng=1
+T {M_inv_p_p 2u/0.13u ng=1
+state-free load on regen,
+drives the output latch
+through its wiring} 1112 -426 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -260 0 0 {name=M_inv_n_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
+T {M_inv_n_p 1u/0.13u ng=1
+state-free load on regen,
+drives the output latch
+through its wiring} 1145 -286 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -100 0 0 {name=M_inv_p_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
+T {M_inv_p_n 2u/0.13u ng=1
+state-free load on regen,
+drives the output latch
+through its wiring} 1145 -126 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 40 0 0 {name=M_inv_n_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
+T {M_inv_n_n 1u/0.13u ng=1
+state-free load on regen,
+drives the output latch
+through its wiring} 1145 14 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -100 0 0 {name=M_sr_pa_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u hide_texts=true}
+T {M_sr_pa_p 4u/0.13u ng=2
 series pull-up} 1625 -126 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -20 0 1 {name=M_sr_pb_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -20 0 1 {name=M_sr_pb_p l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u hide_texts=true}
+T {M_sr_pb_p 4u/0.13u ng=2
+series pull-up into dec's 22
+fF of drawn wiring and buffer} 1670 -46 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 90 0 0 {name=M_sr_na_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
-T {M_sr_pb_p 2u/0.13u ng=1
-series pull-up, 5 fF load} 1670 -46 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 90 0 0 {name=M_sr_na_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
-T {M_sr_na_p 1u/0.13u ng=1
+T {M_sr_na_p 2u/0.13u ng=1
 clear path} 1625 64 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 90 0 0 {name=M_sr_nb_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
-T {M_sr_nb_p 1u/0.13u ng=1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 90 0 0 {name=M_sr_nb_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
+T {M_sr_nb_p 2u/0.13u ng=1
 hold path} 1865 64 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -400 0 0 {name=M_sr_pa_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
-T {M_sr_pa_n 2u/0.13u ng=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -400 0 0 {name=M_sr_pa_n l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u hide_texts=true}
+T {M_sr_pa_n 4u/0.13u ng=2
 series pull-up} 1592 -426 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -320 0 1 {name=M_sr_pb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -320 0 1 {name=M_sr_pb_n l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=0.76p ps=9.36u pd=4.76u hide_texts=true}
+T {M_sr_pb_n 4u/0.13u ng=2
+matches M_sr_pb_p} 1670 -346 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -210 0 0 {name=M_sr_na_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
-T {M_sr_pb_n 2u/0.13u ng=1
-series pull-up, 5 fF load} 1670 -346 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -210 0 0 {name=M_sr_na_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
-T {M_sr_na_n 1u/0.13u ng=1
+T {M_sr_na_n 2u/0.13u ng=1
 clear path} 1625 -236 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -210 0 0 {name=M_sr_nb_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true}
-T {M_sr_nb_n 1u/0.13u ng=1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -210 0 0 {name=M_sr_nb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true}
+T {M_sr_nb_n 2u/0.13u ng=1
 hold path} 1865 -236 0 0 0.17 0.17 {}
 C {lab_wire.sym} -100 80 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 280 150 0 0 {name=l2 lab=clk}
