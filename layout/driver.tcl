@@ -219,11 +219,9 @@ set row_y [channel 2 [expr {$row_top + 1.0}] {tail inp inn tailx pbias vddh vss}
 # Row 1: M3, cascodes, loads, output stage
 # ----------------------------------------------------------------------------
 
-# Bias devices fill the room left of M3
+# M10R fills the room left of M3
 set row_top $row_y
 set x 0.0
-row_device xM13  sg13_hv_pmos 6.2 2 2 vcn pbias vddh vddh
-row_device xM12  sg13_hv_nmos 1.07 2 1 vcn vcn   vss  vss
 row_device xM10R sg13_hv_pmos 6.525 2 2 vz  pbias vddh vddh
 
 # M3A/M3B share source and gate, so they interleave as pairs
@@ -300,10 +298,15 @@ set row_top [expr {max($row_top, $row_y + 2 * $m6_h)}]
 set x $plan_x(xM11)
 row_device xM11 sg13_hv_nmos 14.29 0.45 1 ra ra vss vss
 row_device xM10 sg13_hv_nmos 1.42  1    1 vz vz ra  vss
+
+# Cascode gate bias, beside the spines that carry its nets to the divider
+row_device xM14 sg13_hv_nmos 14.29 0.45 2 rb  rb    vss  vss
+row_device xM12 sg13_hv_nmos 1.07  2    1 ztc ztc   rb   vss
+row_device xM13 sg13_hv_pmos 6.2   2    4 ztc pbias vddh vddh
 set right_edge [expr {max($right_edge, $x)}]
 
 # Empty tracks keep fold_a, fold_b and o1 apart
-set channel1_nets {fold_a - fold_b - o1 - za ya xa xb cz out vz ra vcn nbias pbias hi lo vddh vss}
+set channel1_nets {fold_a - fold_b - o1 - za ya xa xb cz out vz ra vcn ztc rb nbias pbias hi lo vddh vss}
 set channel1_base [expr {$row_top + 1.0}]
 set cap_y [expr {[channel 1 $channel1_base $channel1_nets] + 3.0}]
 
@@ -353,7 +356,7 @@ foreach {name side top_net bottom_net} {
 # ----------------------------------------------------------------------------
 # Only static nets have spines; the signal nets stay in their channel.
 
-set spine_nets {vss vddh tailx pbias vcn vz hi lo vref}
+set spine_nets {vss vddh tailx pbias vcn ztc rb vz hi lo vref}
 set spine_x0 [expr {$right_edge + 1.0}]
 set i 0
 foreach net $spine_nets {
@@ -377,10 +380,63 @@ foreach key [array names track_y] {
     spine_point $net $track_y($key)
 }
 
-# rppd bodies stand upright; pad heights are staggered so that every
-# metal2 stub to a spine passes only resistor bodies
 set resistor_x0 [snap [expr {$spine_x0 + [llength $spine_nets] * 0.8 + 3.0}]]
 set resistor_y  [snap [expr {$channel1_base / 2.0 + 6.0}]]
+
+# RVT and RVB are rows of bars at the generator's 0.98 um pitch, joined
+# head to head on metal2 into one chain: ztc, five bars of RVT, vcn, three
+# bars of RVB, rb. Each chain end leaves above or below the rings, clear
+# of the joins.
+set bar_pitch 0.98
+set rvt_x [snap [expr {$resistor_x0 + 2.95}]]
+set rvb_x [snap [expr {$rvt_x + 2.95 + 1.0 + 1.97}]]
+place xRVT rppd $rvt_x $resistor_y [list w 0.5 l 27 bar 0 nx 5]
+place xRVB rppd $rvb_x $resistor_y [list w 0.5 l 28 bar 0 nx 3]
+
+proc bar_join {cx count l first sign} {
+    global bar_pitch resistor_y
+    set y  [snap [expr {$resistor_y + $sign * ($l / 2.0 + 0.24)}]]
+    set x0 [snap [expr {$cx + ($first - ($count - 1) / 2.0) * $bar_pitch}]]
+    rect metal2 [expr {$x0 - 0.18}] [expr {$y - 0.185}] [expr {$x0 + $bar_pitch + 0.18}] [expr {$y + 0.185}]
+}
+
+proc bar_end {cx count l bar sign} {
+    global bar_pitch resistor_y
+    list [snap [expr {$cx + ($bar - ($count - 1) / 2.0) * $bar_pitch}]] \
+        [snap [expr {$resistor_y + $sign * ($l / 2.0 + 0.24)}]]
+}
+
+foreach {first sign} {0 1 1 -1 2 1 3 -1} {
+    bar_join $rvt_x 5 27 $first $sign
+}
+foreach {first sign} {0 -1 1 1} {
+    bar_join $rvb_x 3 28 $first $sign
+}
+
+lassign [bar_end $rvt_x 5 27 0 -1] x y
+rect metal2 $spine(ztc) [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+via2 $spine(ztc) $y
+spine_point ztc $y
+
+set vcn_y [snap [expr {$resistor_y + 16.0}]]
+lassign [bar_end $rvt_x 5 27 4 1] x y
+rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$vcn_y + 0.15}]
+lassign [bar_end $rvb_x 3 28 0 1] x_end y_end
+rect metal2 [expr {$x_end - 0.15}] $y_end [expr {$x_end + 0.15}] [expr {$vcn_y + 0.15}]
+rect metal2 $spine(vcn) [expr {$vcn_y - 0.15}] [expr {$x_end + 0.15}] [expr {$vcn_y + 0.15}]
+via2 $spine(vcn) $vcn_y
+spine_point vcn $vcn_y
+
+set rb_y [snap [expr {$resistor_y - 16.5}]]
+lassign [bar_end $rvb_x 3 28 2 -1] x y
+rect metal2 [expr {$x - 0.15}] [expr {$rb_y - 0.15}] [expr {$x + 0.15}] $y
+rect metal2 $spine(rb) [expr {$rb_y - 0.15}] [expr {$x + 0.15}] [expr {$rb_y + 0.15}]
+via2 $spine(rb) $rb_y
+spine_point rb $rb_y
+
+# The divider's bodies stand upright; pad heights are staggered so that
+# every metal2 stub to a spine passes only resistor bodies
+set resistor_x0 [snap [expr {$rvb_x + 1.97 + 3.0}]]
 foreach {name w l column offset top_net bottom_net} {
     xRDT 0.5 88   0 0    vref hi
     xRDM 0.5 17.2 1 30   hi   lo

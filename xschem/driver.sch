@@ -14,6 +14,10 @@ moves p2 down, so Rz is set to 0.85 kOhm (Rz gm6 = 7.6) by the loop and the full
 a larger Rz leaves a slow doublet in falling steps, a smaller one rings in rising steps. Replica
 ratio M6:M11 = M7:M10R = 50. Slewing is set by the tail through Cc plus M6's Cgd, and by M7 through
 CL plus Cc; the sinks carry the tail and the trim current together.} 400 1020 0 0 0.2 0.2 {}
+T {Cascode gate: vcn = rb + 0.38 VGS12, with rb an M6 replica at the level of o1. The fold nodes then
+move with o1, which bounds M4B's drain, while staying above the sinks' Vdsat. At ff and 105 C these
+two bounds lie about 90 mV apart and the fold nodes sit near the middle; a vcn that held still over
+temperature put M4B in triode there.} 400 1160 0 0 0.2 0.2 {}
 C {iopin.sym} -4950 0 0 1 {name=p1 lab=vddh}
 C {iopin.sym} -4950 880 0 1 {name=p2 lab=vss}
 C {ipin.sym} -4570 60 0 0 {name=p3 lab=vref}
@@ -85,16 +89,35 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1180 760 0 0 {name=M3B l=2u w=112u ng=8 m=1 model
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=25.48p ad=21.28p ps=143.6u pd=115u hide_texts=true}
 T {M3B 112u/2u ng=8
 matched to M3A} 1212 734 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 330 0 0 {name=M13 l=2u w=12.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.216p ad=2.356p ps=26.16u pd=13.16u hide_texts=true}
-T {M13 12.4u/2u ng=2
-10 uA, so vcn recovers quickly
-from the fold nodes' swing} 1005 304 0 0 0.17 0.17 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 440 0 0 {name=M12 l=2u w=1.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 470 0 0 {name=M13 l=2u w=24.8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.572p ad=4.712p ps=39.32u pd=26.32u hide_texts=true}
+T {M13 24.8u/2u ng=4
+18.6 uA at 27 C, 7.2 uA in M12
+and 11.4 uA in RVT and RVB;
+vcn sees about 33 kOhm, as it
+did behind the single diode} 1365 444 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 580 0 0 {name=M12 l=2u w=1.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.3638p ad=0.3638p ps=2.82u pd=2.82u hide_texts=true}
 T {M12 1.07u/2u ng=1
-long diode puts the fold nodes
-near 0.35 V at slow_hot} 1005 414 0 0 0.17 0.17 {}
+long diode across the divider,
+1.22 to 1.36 V over the
+corners} 1365 554 0 0 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 1600 560 0 0 {name=RVT w=0.5e-6 l=135e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RVT 0.5e-6 x 135e-6
+five 27 um bars in series} 1615 532 0 0 0.17 0.17 {}
+C {sg13g2_pr/rppd.sym} 1600 660 0 0 {name=RVB w=0.5e-6 l=84e-6 model=rppd body=vss spiceprefix=X b=0 m=1 hide_texts=true}
+T {RVB 0.5e-6 x 84e-6
+three 28 um bars in series:
+vcn sits 0.38 of M12's drop,
+0.47 to 0.52 V, above rb} 1615 632 0 0 0.17 0.17 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 720 0 0 {name=M14 l=0.45u w=28.58u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.717p ad=5.43p ps=58.52u pd=29.34u hide_texts=true}
+T {M14 28.58u/0.45u ng=2
+M6's finger at M6's density,
+so rb follows o1 within 20 mV
+and the fold nodes follow o1
+down at ff and 105 C; M4B
+keeps 0.21 V or more} 1332 694 0 0 0.17 0.17 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1830 100 0 0 {name=M7 l=2u w=652.5u ng=60 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=127.2p ad=124p ps=697.7u pd=675.3u hide_texts=true}
 T {M7 652.5u/2u ng=60
@@ -343,89 +366,92 @@ C {lab_wire.sym} 560 620 0 0 {name=l13 lab=fold_a}
 C {lab_wire.sym} 1120 660 0 0 {name=l14 lab=fold_b}
 C {lab_wire.sym} -100 620 0 0 {name=l15 lab=fold_a}
 C {lab_wire.sym} -100 660 0 0 {name=l16 lab=fold_b}
-C {lab_pin.sym} 960 300 0 1 {name=l17 lab=vddh}
-C {lab_pin.sym} 920 330 0 0 {name=l18 lab=pbias}
-C {lab_pin.sym} 960 470 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1810 100 0 0 {name=l20 lab=pbias}
-C {lab_wire.sym} 1300 370 0 0 {name=l21 lab=o1}
-C {lab_pin.sym} 1550 250 0 1 {name=l22 lab=vss}
-C {lab_wire.sym} 1620 180 0 0 {name=l23 lab=cz}
-C {lab_pin.sym} 2110 100 0 0 {name=l24 lab=pbias}
-C {lab_wire.sym} 2040 150 0 0 {name=l25 lab=vz}
-C {lab_pin.sym} 2150 260 0 1 {name=l26 lab=vss}
-C {lab_wire.sym} 2150 340 0 1 {name=l27 lab=ra}
-C {lab_pin.sym} -290 100 0 0 {name=l28 lab=pbias}
-C {lab_pin.sym} -4020 380 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} -3920 380 0 0 {name=l30 lab=vss}
-C {lab_pin.sym} -3760 380 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} -3660 380 0 0 {name=l32 lab=vss}
-C {lab_pin.sym} -4060 380 0 0 {name=l33 lab=trim_h[0]}
-C {lab_pin.sym} -3620 380 0 1 {name=l34 lab=trim_h[0]}
-C {lab_pin.sym} -3860 230 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} -3900 100 0 0 {name=l36 lab=trim_h[0]}
-C {lab_wire.sym} -3800 150 0 1 {name=l37 lab=tb0}
-C {lab_wire.sym} -3970 440 0 0 {name=l38 lab=ga0}
-C {lab_wire.sym} -3710 440 0 0 {name=l39 lab=gb0}
-C {lab_pin.sym} -3340 380 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} -3240 380 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} -3080 380 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} -2980 380 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} -3380 380 0 0 {name=l44 lab=trim_h[1]}
-C {lab_pin.sym} -2940 380 0 1 {name=l45 lab=trim_h[1]}
-C {lab_pin.sym} -3180 230 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} -3220 100 0 0 {name=l47 lab=trim_h[1]}
-C {lab_wire.sym} -3120 150 0 1 {name=l48 lab=tb1}
-C {lab_wire.sym} -3290 440 0 0 {name=l49 lab=ga1}
-C {lab_wire.sym} -3030 440 0 0 {name=l50 lab=gb1}
-C {lab_wire.sym} -3400 280 0 0 {name=l51 lab=hi}
-C {lab_wire.sym} -3400 300 0 0 {name=l52 lab=lo}
-C {lab_pin.sym} -2660 380 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} -2560 380 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} -2400 380 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} -2300 380 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} -2700 380 0 0 {name=l57 lab=trim_h[2]}
-C {lab_pin.sym} -2260 380 0 1 {name=l58 lab=trim_h[2]}
-C {lab_pin.sym} -2500 230 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} -2540 100 0 0 {name=l60 lab=trim_h[2]}
-C {lab_wire.sym} -2440 150 0 1 {name=l61 lab=tb2}
-C {lab_wire.sym} -2610 440 0 0 {name=l62 lab=ga2}
-C {lab_wire.sym} -2350 440 0 0 {name=l63 lab=gb2}
-C {lab_wire.sym} -2720 280 0 0 {name=l64 lab=hi}
-C {lab_wire.sym} -2720 300 0 0 {name=l65 lab=lo}
-C {lab_pin.sym} -1980 380 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} -1880 380 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} -1720 380 0 1 {name=l68 lab=vss}
-C {lab_pin.sym} -1620 380 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} -2020 380 0 0 {name=l70 lab=trim_h[3]}
-C {lab_pin.sym} -1580 380 0 1 {name=l71 lab=trim_h[3]}
-C {lab_pin.sym} -1820 230 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} -1860 100 0 0 {name=l73 lab=trim_h[3]}
-C {lab_wire.sym} -1760 150 0 1 {name=l74 lab=tb3}
-C {lab_wire.sym} -1930 440 0 0 {name=l75 lab=ga3}
-C {lab_wire.sym} -1670 440 0 0 {name=l76 lab=gb3}
-C {lab_wire.sym} -2040 280 0 0 {name=l77 lab=hi}
-C {lab_wire.sym} -2040 300 0 0 {name=l78 lab=lo}
-C {lab_pin.sym} -1300 380 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} -1200 380 0 0 {name=l80 lab=vss}
-C {lab_pin.sym} -1040 380 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} -940 380 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} -1340 380 0 0 {name=l83 lab=trim_h[4]}
-C {lab_pin.sym} -900 380 0 1 {name=l84 lab=trim_h[4]}
-C {lab_pin.sym} -1140 230 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} -1180 100 0 0 {name=l86 lab=trim_h[4]}
-C {lab_wire.sym} -1080 150 0 1 {name=l87 lab=tb4}
-C {lab_wire.sym} -1250 440 0 0 {name=l88 lab=ga4}
-C {lab_wire.sym} -990 440 0 0 {name=l89 lab=gb4}
-C {lab_wire.sym} -1360 280 0 0 {name=l90 lab=hi}
-C {lab_wire.sym} -1360 300 0 0 {name=l91 lab=lo}
-C {lab_wire.sym} -350 480 0 0 {name=l92 lab=tailx}
-C {lab_pin.sym} -4450 550 0 0 {name=l93 lab=vss}
-C {lab_wire.sym} -4330 280 0 0 {name=l94 lab=hi}
-C {lab_wire.sym} -4150 300 0 0 {name=l95 lab=lo}
-C {lab_wire.sym} -760 280 0 0 {name=l96 lab=hi}
-C {lab_wire.sym} -560 300 0 0 {name=l97 lab=lo}
-C {lab_pin.sym} -4600 310 0 0 {name=l98 lab=vss}
-C {lab_pin.sym} -4600 490 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1320 440 0 1 {name=l17 lab=vddh}
+C {lab_pin.sym} 1280 470 0 0 {name=l18 lab=pbias}
+C {lab_pin.sym} 1320 580 0 1 {name=l19 lab=vss}
+C {lab_wire.sym} 1600 610 0 1 {name=l20 lab=vcn}
+C {lab_wire.sym} 1460 515 0 0 {name=l21 lab=ztc}
+C {lab_wire.sym} 1460 690 0 0 {name=l22 lab=rb}
+C {lab_pin.sym} 1810 100 0 0 {name=l23 lab=pbias}
+C {lab_wire.sym} 1300 370 0 0 {name=l24 lab=o1}
+C {lab_pin.sym} 1550 250 0 1 {name=l25 lab=vss}
+C {lab_wire.sym} 1620 180 0 0 {name=l26 lab=cz}
+C {lab_pin.sym} 2110 100 0 0 {name=l27 lab=pbias}
+C {lab_wire.sym} 2040 150 0 0 {name=l28 lab=vz}
+C {lab_pin.sym} 2150 260 0 1 {name=l29 lab=vss}
+C {lab_wire.sym} 2150 340 0 1 {name=l30 lab=ra}
+C {lab_pin.sym} -290 100 0 0 {name=l31 lab=pbias}
+C {lab_pin.sym} -4020 380 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} -3920 380 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -3760 380 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} -3660 380 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} -4060 380 0 0 {name=l36 lab=trim_h[0]}
+C {lab_pin.sym} -3620 380 0 1 {name=l37 lab=trim_h[0]}
+C {lab_pin.sym} -3860 230 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} -3900 100 0 0 {name=l39 lab=trim_h[0]}
+C {lab_wire.sym} -3800 150 0 1 {name=l40 lab=tb0}
+C {lab_wire.sym} -3970 440 0 0 {name=l41 lab=ga0}
+C {lab_wire.sym} -3710 440 0 0 {name=l42 lab=gb0}
+C {lab_pin.sym} -3340 380 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} -3240 380 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} -3080 380 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} -2980 380 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} -3380 380 0 0 {name=l47 lab=trim_h[1]}
+C {lab_pin.sym} -2940 380 0 1 {name=l48 lab=trim_h[1]}
+C {lab_pin.sym} -3180 230 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} -3220 100 0 0 {name=l50 lab=trim_h[1]}
+C {lab_wire.sym} -3120 150 0 1 {name=l51 lab=tb1}
+C {lab_wire.sym} -3290 440 0 0 {name=l52 lab=ga1}
+C {lab_wire.sym} -3030 440 0 0 {name=l53 lab=gb1}
+C {lab_wire.sym} -3400 280 0 0 {name=l54 lab=hi}
+C {lab_wire.sym} -3400 300 0 0 {name=l55 lab=lo}
+C {lab_pin.sym} -2660 380 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} -2560 380 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} -2400 380 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} -2300 380 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} -2700 380 0 0 {name=l60 lab=trim_h[2]}
+C {lab_pin.sym} -2260 380 0 1 {name=l61 lab=trim_h[2]}
+C {lab_pin.sym} -2500 230 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} -2540 100 0 0 {name=l63 lab=trim_h[2]}
+C {lab_wire.sym} -2440 150 0 1 {name=l64 lab=tb2}
+C {lab_wire.sym} -2610 440 0 0 {name=l65 lab=ga2}
+C {lab_wire.sym} -2350 440 0 0 {name=l66 lab=gb2}
+C {lab_wire.sym} -2720 280 0 0 {name=l67 lab=hi}
+C {lab_wire.sym} -2720 300 0 0 {name=l68 lab=lo}
+C {lab_pin.sym} -1980 380 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} -1880 380 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} -1720 380 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} -1620 380 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} -2020 380 0 0 {name=l73 lab=trim_h[3]}
+C {lab_pin.sym} -1580 380 0 1 {name=l74 lab=trim_h[3]}
+C {lab_pin.sym} -1820 230 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} -1860 100 0 0 {name=l76 lab=trim_h[3]}
+C {lab_wire.sym} -1760 150 0 1 {name=l77 lab=tb3}
+C {lab_wire.sym} -1930 440 0 0 {name=l78 lab=ga3}
+C {lab_wire.sym} -1670 440 0 0 {name=l79 lab=gb3}
+C {lab_wire.sym} -2040 280 0 0 {name=l80 lab=hi}
+C {lab_wire.sym} -2040 300 0 0 {name=l81 lab=lo}
+C {lab_pin.sym} -1300 380 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} -1200 380 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} -1040 380 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} -940 380 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} -1340 380 0 0 {name=l86 lab=trim_h[4]}
+C {lab_pin.sym} -900 380 0 1 {name=l87 lab=trim_h[4]}
+C {lab_pin.sym} -1140 230 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} -1180 100 0 0 {name=l89 lab=trim_h[4]}
+C {lab_wire.sym} -1080 150 0 1 {name=l90 lab=tb4}
+C {lab_wire.sym} -1250 440 0 0 {name=l91 lab=ga4}
+C {lab_wire.sym} -990 440 0 0 {name=l92 lab=gb4}
+C {lab_wire.sym} -1360 280 0 0 {name=l93 lab=hi}
+C {lab_wire.sym} -1360 300 0 0 {name=l94 lab=lo}
+C {lab_wire.sym} -350 480 0 0 {name=l95 lab=tailx}
+C {lab_pin.sym} -4450 550 0 0 {name=l96 lab=vss}
+C {lab_wire.sym} -4330 280 0 0 {name=l97 lab=hi}
+C {lab_wire.sym} -4150 300 0 0 {name=l98 lab=lo}
+C {lab_wire.sym} -760 280 0 0 {name=l99 lab=hi}
+C {lab_wire.sym} -560 300 0 0 {name=l100 lab=lo}
+C {lab_pin.sym} -4600 310 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} -4600 490 0 0 {name=l102 lab=vss}
 N -4950 0 2300 0 {lab=vddh}
 N -4950 880 2150 880 {lab=vss}
 N 200 70 200 0 {lab=vddh}
@@ -464,12 +490,19 @@ N 740 520 1160 520 {lab=vcn}
 N 740 760 1160 760 {lab=nbias}
 N -650 620 700 620 {lab=fold_a}
 N -3930 660 1200 660 {lab=fold_b}
-N 960 330 960 300 {lab=vddh}
-N 960 360 960 410 {lab=vcn}
-N 920 440 920 385 {lab=vcn}
-N 920 385 960 385 {lab=vcn}
-N 920 440 920 520 {lab=vcn}
-N 960 440 960 470 {lab=vss}
+N 1320 470 1320 440 {lab=vddh}
+N 1320 500 1320 550 {lab=ztc}
+N 1280 580 1280 525 {lab=ztc}
+N 1280 525 1320 525 {lab=ztc}
+N 1320 610 1320 690 {lab=rb}
+N 1280 720 1280 665 {lab=rb}
+N 1280 665 1320 665 {lab=rb}
+N 1320 750 1320 880 {lab=vss}
+N 1320 720 1320 750 {lab=vss}
+N 1320 515 1600 515 {lab=ztc}
+N 1600 515 1600 530 {lab=ztc}
+N 1600 590 1600 630 {lab=vcn}
+N 1600 690 1320 690 {lab=rb}
 N 1850 70 1850 0 {lab=vddh}
 N 1850 100 1850 70 {lab=vddh}
 N 1850 400 1850 880 {lab=vss}
