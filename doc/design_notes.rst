@@ -288,6 +288,95 @@ and the mirror that slewing leaves behind. A smaller pair would cut the
 tail's capacitance but costs unity gain at slow_hot, and a larger tail
 costs power that the 3.15 mW target no longer holds.
 
+2.11 DC gain at fast transistors and 105 C
+------------------------------------------
+
+The core configuration's driver_gain row, run at ff and 105 C with bcs
+passives at both ends of VDDH, gave 61.3 dB at 3.6 V and 64.3 dB at 3.0 V
+with the output at 0.15 V (75.2 and 77.2 dB at 0.575 V), under 66 dB. The
+same fast corner at 27, 65 and 85 C gave 82.4, 74.4 and 68.4 dB at 0.15 V.
+The operating points of the extraction showed two causes. The cascode gate
+vcn came from the long diode M12, whose drop sits near its zero-temperature
+point (1.17 to 1.20 V at every corner), while M4's VGS falls by 0.12 V from
+slow_cold to ff and 105 C. The fold nodes therefore rose to 0.45 to 0.48 V
+just where o1 (M6's VGS) is lowest, 0.53 to 0.56 V, so M4B had 0.09 to
+0.11 V against a Vdsat of 0.18 V and sat in triode (gds 330 to 500 uS,
+against 21 uS for M4A). With the input at 0.15 V the pair also kept only
+0.05 to 0.08 V over its Vdsat. A forced vcn showed that at ff and 105 C the
+sinks' Vdsat (0.27 V) and o1 less M4B's Vdsat (0.35 V at 1.0 V out) leave
+a window of about 90 mV for the fold nodes, while slow_cold needs vcn at
+1.10 V or more to keep the sinks saturated, so vcn must fall with o1.
+
+vcn now sits 0.38 of M12's drop above rb, the drain of M14, a diode of two
+of M6's fingers at M6's current density, so rb follows o1 within 20 mV. M12
+stands on rb, the rppd resistors RVT and RVB divide its drop, and M13
+carries 18.6 uA at typical. The other branches were tried on the extracted
+netlist with the devices edited, and the table gives the worst margin over
+Vdsat that each left on the sinks and M4B at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode gate
+     - Worst DC gain
+     - Sinks and M4B
+   * - a diode at M4's density on a copy of M6
+     - 50 to 66 dB (vcn 1.51 V at typical)
+     - not read
+   * - two stacked copies of M6
+     - 74.0 dB
+     - 10 mV (slow_hot, typical, fast_cold, slow_cold)
+   * - a resistor on a copy of M6, its drop following the bias current
+     - 73.8 dB
+     - 35 mV (slow_hot, fast_cold, ff at 3.0 V)
+   * - M12 divided on a copy of M6 (kept)
+     - 74.1 dB
+     - 42 mV (ff and 105 C, 1.0 V out)
+
+The drawn driver (37237 um2) passes DRC and LVS. The table below gives the
+operating points on its extraction before and after, with the output at
+0.15 V. Margins are Vds less the model's Vdsat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fold nodes (V)
+     - pair (V)
+     - sinks (V)
+     - M4B (V)
+     - DC gain (dB)
+   * - ff, 105 C, 3.6 V
+     - 0.48/0.45 to 0.34/0.32
+     - 0.08/0.05 to 0.20/0.18
+     - 0.21/0.18 to 0.07/0.05
+     - -0.07 to 0.06
+     - 61.3 to 74.1
+   * - ff, 105 C, 3.0 V
+     - 0.45/0.43 to 0.32/0.31
+     - 0.09/0.06 to 0.21/0.19
+     - 0.06/0.05 after
+     - -0.05 to 0.07
+     - 64.3 to 75.1
+   * - slow_hot
+     - 0.39/0.38 to 0.35/0.34
+     - 0.29/0.28 after
+     - 0.15/0.14 to 0.11/0.09
+     - 0.13 to 0.18
+     - 84.1 to 83.7
+   * - slow_cold
+     - 0.34/0.33 to 0.39/0.39
+     - 0.46/0.45 after
+     - 0.14/0.13 to 0.20/0.19
+     - 0.34 to 0.28
+     - 93.1 to 93.8
+
+At ff and 105 C the sinks and M4B keep 42 to 74 mV, which is most of the
+90 mV window, and the gain there is within a dB of what the forced vcn gave.
+At 27, 65 and 85 C the fast corner now gives 84.3, 80.0 and 77.2 dB at 3.6 V.
+The branch draws 8.2 uA more from VDDH at typical (27 uW). Section 2.5's
+M12 alone no longer sets the fold nodes.
+
 3 CDAC
 ======
 
@@ -441,6 +530,129 @@ An error in a layout script does not fail Magic, so the first builds could
 extract a stale GDS. make now removes the old GDS before Magic runs, and a
 script that stops leaves no layout for the next step.
 
+4.8 Decision too late for the control's flops
+---------------------------------------------
+
+The constraints of the SAR control took dec as valid 11.0 ns after the
+rising edge, from a decision of 4.4 ns on the schematic (section 4.5) plus
+the clock gate and the dec buffer. The decision bench (``decision``) now
+runs the drawn comparator behind the analog top's buf_4 and NOR clock gate,
+with its dec buffer driving the control's slowest routed dec path (port
+buffer, nand2, o21ai and mux into a dfrbpq_1 clocked through the tree's
+two buf_4 stages), and the top plate and VCM each on 5.3 pF. A decision of
+-1 mV sets the latch and the flop to 0, and one of +0.3 mV follows. Its
+first run (commit 9adcc8d) gave dec valid 11.73 ns after the rising edge
+at slow_cold and D 0.25 ns ahead of the flop's clock edge, under the slow
+library's setup time and the setup uncertainty (0.4 ns together). A 0.1 mV
+decision was lost there, and the netlist with every finger as extracted
+lost the 0.3 mV decision too (D 0.05 ns ahead). The other corners left 2.5
+to 4.6 ns.
+
+The schematic comparator in the same bench was 1.45 ns faster. The table
+below splits the time from the fall of clk_d to dec_d at slow_cold and
+0.3 mV, read from the bench's waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Schematic (ns)
+     - Drawn (ns)
+   * - NOR clock gate, clk_d to the comparator's clock
+     - 0.34
+     - 0.45
+   * - integration, to the regeneration nodes' common level 10% down
+     - 1.64
+     - 2.13
+   * - regeneration, to half of VDD between them
+     - 1.67
+     - 2.01
+   * - inverters and output latch, to dec
+     - 0.24
+     - 0.67
+   * - dec buffer
+     - 0.15
+     - 0.22
+
+The drawing puts 32 fF of wiring on clk, 33 fF on tail, 24 fF on each
+regeneration node and 22 fF on each output, where the output latch's
+series pull-ups were 2 um wide. Each device group was resized in the merged
+netlist of the extraction in turn, with the D lead at slow_cold as the
+measure (0.25 ns before): the latch pairs at 1.5 times gained 0.03 ns, the
+output latch at twice its size 0.21 ns, the set inverters at twice 0.09 ns,
+the tail at 1.5 times 0.28 ns, a buf_8 after the NOR gate 0.56 ns, and the
+integration capacitors at 72% 0.52 ns, the last at the cost of noise as
+the square root of their size.
+
+Three drawn attempts followed, each judged by the decision bench and by
+the model bench at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - D lead at slow_cold
+     - model_agreement
+   * - 1: tail 8 um, output latch and set inverters doubled, buf_8 after
+       the NOR gate in the analog top
+     - 1.31 ns
+     - 2 LSB at fast_cold
+   * - 2: tail 10 um, output latch and set inverters doubled
+     - 0.87 ns
+     - 2 LSB at typical, slow_hot and fast_cold
+   * - 3: tail 8 um, output latch and set inverters doubled
+     - 0.77 ns
+     - 2 LSB at typical, slow_hot and slow_cold
+
+The model's comparator offset moved by up to 1.27 mV from attempt to
+attempt (0.011 mV at fast_cold in attempt 2, 1.28 mV before), while the
+converter's own codes moved little. Section 4.9 gives the cause, which lay
+in the benches. With it mended, attempt 2 met model_agreement at every
+corner (1 LSB) and was kept, because it needs no change of the analog top
+and leaves the comparator's clock edge as the model was measured with.
+
+The comparator now has a 10 um tail in five fingers, series pull-ups of
+4 um in two fingers and pull-downs of 2 um in its output latch, and set
+inverters of 2 and 1 um. It passes DRC and LVS at 2228 um2. The decision
+bench at slow_cold gives dec valid 11.11 ns after the rising edge and D
+0.89 ns ahead of the flop's clock edge (0.66 ns with every finger as
+extracted, and 0.62 ns for a 0.1 mV decision), and the constraints take
+dec at 11.2 ns. The stock flow then routes the dec path with 0.41 ns of
+setup slack at the slow library. The comparator's noise estimate at
+slow_hot rose from 117 to 124 uV, because the larger tail shortens the
+integration.
+
+The merged netlist decides about 0.2 ns sooner than the one with every
+finger as extracted. The kit's PSP model gives a device of ng fingers less
+gate overlap capacitance than ng devices of one finger each: 2.74 fF
+against 3.94 fF of cgsol for four fingers of 2 um at ss and -40 C, with
+the same drain current. The benches keep the merged netlist, and the
+decision rows hold on both.
+
+4.9 Output latch at the operating point
+---------------------------------------
+
+The comparator's output latch holds its state while the comparator is in
+reset. In the model's comparator deck and in the trim fixture, every
+decision started from an operating point taken in reset, where the latch
+sat at its balanced midpoint (0.66 V at fast_cold, 0.60 V in the trim
+fixture's node set at typical). A node set does not move it from there.
+During the decision it fell to one side and kicked the regeneration nodes
+through the set inverters, by more than the offset that the decisions
+measured. On attempt 2 of section 4.8 at fast_cold, the model's deck
+decided high at +0.013 mV, low from +0.1 to +0.9 mV and high from +1.5 mV,
+so the bisection settled at 0.011 mV. Started with the latch held at 0 or
+at 1, the same deck flips between +0.3 and +0.6 mV, as does a copy that
+has decided once before, and the converter's own first decision of a
+conversion flipped between +0.32 and +0.82 mV of top plate against VCM.
+Both decks now start the latch from a held 0 (``.ic``). The converter
+decks start from the supplies at 0, where the comparator decides during
+the power-up, so their latch was defined already. The model's comparator
+offset is now 0.47 to 0.55 mV over the corners, and its codes agree with
+the transistors' within 1 LSB (at typical they differ at one input of the
+twelve), so the half LSB that section 12.1 put down to VCM came largely
+from the latch.
+
 5 Level shifter
 ===============
 
@@ -583,53 +795,60 @@ section 11.9 in three runs side by side, one for each level.
 ===========
 
 The shortest bench of each block ran once outside CI at the crossings of the
-specified ranges (make crossings, signoff/crossings.toml), on the extracted
-driver and bias with the other blocks as schematics. The loop ran at
-vin = 0.575 V in track, startup with a 1 us ramp, and settle from 0.65 to
-0.15 V with a 45 ns track. The table below gives the figures.
+specified ranges (signoff/crossings.toml), on the extracted driver and bias
+with the other blocks as schematics, for the driver of section 2.11 and the
+comparator of section 4.8. The loop ran in track at vin = 0.575 V and
+0.15 V, startup with a 1 us ramp, and settle from 0.15 to 0.65 V with a
+45 ns track. The table below gives the figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Phase margin (deg)
-     - DC gain (dB)
+     - Phase margin at 0.575 V (deg)
+     - DC gain at 0.575 and 0.15 V (dB)
      - Start-up (uA)
      - Settling (mV)
      - sample_h fall, sample_hb rise (ns)
    * - ff, 105 C, 1.08/3.00 V, bcs
-     - 62.5
-     - 80.7
+     - 67.8
+     - 85.8, 75.1
      - 15.5
-     - -0.020
-     - 1.19, 0.41
+     - 0.309
+     - 1.02, 0.50
    * - ss, -40 C, 1.08/3.60 V, wcs
-     - 66.0
-     - 100.6
+     - 71.6
+     - 99.4, 93.3
      - 15.5
-     - -0.011
-     - 1.22, 0.65
+     - -0.048
+     - 1.18, 0.81
    * - ss, 105 C, 1.08/3.00 V, bcs
-     - 66.0
-     - 95.3
+     - 70.9
+     - 92.1, 80.8
      - 15.4
-     - -0.026
-     - 1.64, 0.66
+     - -0.027
+     - 1.46, 0.80
    * - ff, -40 C, 1.32/3.60 V, wcs
-     - 62.7
-     - 100.0
+     - 67.6
+     - 97.5, 91.7
      - 15.8
-     - -0.020
-     - 0.69, 0.24
+     - 0.909
+     - 0.60, 0.30
 
-No block stopped working or missed a row there, so no crossing became a row.
-The phase level shifter, whose pull-down is weakest against its pull-up at
-ss, -40 C and 1.08/3.60 V, switched in 1.22 ns there, and the whole
-converter on the ramp at that crossing (32 conversions, run before the
-ramp was cut to 24) had an INL of 0.61 LSB, a gain error of 6.1% and an
-offset of -86 LSB, read with the project's linearity library from the run's
-log. That run used the default solver with a shunt that was later dropped
-(section 7.1), and an earlier run there had stopped at 4.059 us.
+The settling at ff, -40 C and wcs passives misses 0.5 mV. The same run gave
+0.707 mV on the driver before section 2.11 and on the comparator before
+section 4.8 (commit 8fd2ef7), so the miss is older than both, and the
+driver of section 2.11 adds 0.2 mV to it. It is not mended in this work and
+is listed in the README's open items. The earlier table of this section ran
+the loop at 0.575 V only, where the fast and hot crossing gave 80.7 dB,
+which is why the miss of section 2.11 at 0.15 V went unseen.
+
+The whole converter on the ramp at ss, -40 C and 1.08/3.60 V, where the
+phase level shifter's pull-down is weakest against its pull-up, ran once on
+an earlier design (32 conversions, before the ramp was cut to 24, with the
+default solver and a shunt that was later dropped, section 7.1): an INL of
+0.61 LSB, a gain error of 6.1% and an offset of -86 LSB. It was not run
+again for this table.
 
 9 Over-range input
 ==================

@@ -468,3 +468,31 @@ the benches. The findings are in the table below.
        estimate keeps the other 173 fF.
      - core_cdac's attenuation figure, and conversion_ramp with its last
        conversion at 1.0 V.
+
+7 Findings on the drawn blocks
+==============================
+
+Later runs on the drawn blocks found the cases in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - At slow_cold a 0.3 mV decision reached the control's flop 0.25 ns
+       before its clock edge, inside setup and uncertainty.
+     - serious
+     - A larger tail and output latch (design notes 4.8), and dec taken
+       at 11.2 ns.
+     - decision_taken, decision_setup, flow rows.
+   * - D2
+     - At ff, 105 C and 0.15 V out the driver's gain fell to 61.3 dB, its
+       cascode M4B in triode.
+     - serious
+     - vcn follows an M6 replica (design notes 2.11).
+     - driver_gain at the core's two fast and hot corners.

@@ -165,9 +165,11 @@ on a die of 109.6 by 109.6 um. The flow repairs timing at the slow and the
 fast library together and stops after detailed routing. The flow bench
 then extracts the routed block with the flow's rules and times it with
 OpenSTA at each corner alone, with a 5% derate. The port delays follow the
-comparator, which is clocked from the same clk net, so dec is valid
-11.0 ns after the rising edge and the array's plates must switch within
-1.5 ns of it. The worst setup path at the slow corner is a plate output.
+comparator, which is clocked from the same clk net. dec is valid 11.2 ns
+after the rising edge, the slowest corner of the decision bench (slow_cold,
+a 0.3 mV decision) rounded up, and the array's plates must switch within
+1.5 ns of the edge. The worst setup path at the slow corner is a plate
+output.
 
 ## 5 Set-up and use
 
@@ -294,9 +296,14 @@ These findings stay open, the first in `signoff/pending` and the others without 
   2.10).
 - The trim step averages 1.41 mV, below the 1.5 to 1.7 mV that the plan
   sets (design notes 10).
-- The drawn comparator decides a 0.1 mV input at slow_cold in 4.94 ns in a
-  scratch deck on its extraction, only 0.06 ns inside the 5 ns of the
-  plan. No CI bench measures the decision time (design notes 4.7).
+- The benches simulate the extractions with their parallel fingers
+  merged, on which the kit's model gives less gate overlap capacitance.
+  The comparator with every finger as extracted decides about 0.2 ns
+  later, and the decision rows hold on both (design notes 4.8).
+- At the crossing ff, -40 C, 1.32/3.60 V with wcs passives, a 0.5 V
+  rising step from 0.15 V settles to 0.909 mV at 45 ns, above 0.5 mV (settle
+  bench, run once outside CI). It was 0.707 mV before the driver's cascode
+  bias changed, so the miss is older than that change (design notes 8).
 - The comparator's drawn noise row does not catch the integration
   capacitors left out of the cell (design notes 4.6).
 - The charge dummy's reason text (a pedestal of +0.6 mV at 0.55 V) was not
