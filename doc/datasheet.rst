@@ -13,7 +13,10 @@ die temperature share one converter.
 The driver is a two-stage Miller op-amp with a PMOS input pair, a
 folded-cascode first stage and a common-source output stage. A triode MOS in
 series with the compensation capacitor sets the zero, and its gate follows a
-replica of the output device, so the zero tracks gm6 over corners. A 5-bit
+replica of the output device, so the zero tracks gm6 over corners. The
+cascode gate of the first stage stands on another replica of the output
+device, so the folding nodes follow the first stage's output level down at
+fast and hot corners. A 5-bit
 offset trim acts on the first-stage load through binary-weighted auxiliary
 pairs. The driver samples onto the top plate of a binary-weighted array of
 1024 cap_cmim units through an sg13_hv transmission gate. A StrongARM
@@ -202,6 +205,33 @@ RST_N low holds the control in cycle 15 with the switch closed, and the
 first rising edge of CLK with RST_N high starts cycle 0. The comparator is
 clocked only in cycles 4 to 13.
 
+Each decision must reach the control's flops before the next rising edge.
+The table below gives a decision of 0.3 mV, after one of the other sign,
+from the extracted comparator through its clock gate and dec buffer into
+the control's slowest routed dec path and its flop, all on transistors
+(decision bench, CI run of section 6). The control's timing constraints
+take dec as valid 11.2 ns after the rising edge, the slowest corner
+rounded up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dec valid after the rising edge
+     - D ahead of the flop's clock edge
+   * - typical
+     - 8.03 ns
+     - 4.16 ns
+   * - slow_hot
+     - 8.99 ns
+     - 3.01 ns
+   * - slow_cold
+     - 11.11 ns
+     - 0.89 ns
+   * - fast_cold
+     - 7.43 ns
+     - 4.87 ns
+
 VCM comes from a divider of VREF with 250 kOhm behind 4 pF, so it needs
 about 10 us after VREF appears to come within 0.1 mV. The supplies' rise
 also kicks VCM through the comparator's input devices. The first valid
@@ -211,9 +241,9 @@ conversion can therefore start 10 us after VREF and the supplies are up.
 =============
 
 Every figure below comes from one run of ``.ci/run`` on a clean clone of
-commit 6e2a1a6 (``signoff run signoff/rivet.toml`` and ``signoff run
+commit 9a48976 (``signoff run signoff/rivet.toml`` and ``signoff run
 signoff/core.toml``), except the trim step, which make trim-step measured
-on the design before the comparator, switch and level shifters were drawn.
+with the present driver before the comparator was resized.
 The bias, driver, level shifters, switch and comparator are simulated from
 their extracted layouts (capacitance only, parallel fingers merged), and
 the array and the interface cells from their schematics with junction
@@ -224,9 +254,10 @@ from .noise, because ngspice has no periodic noise analysis.
 
 The corners are typical (tt, 1.20/3.30 V, 27 C), slow_hot (ss, 1.08/3.00 V,
 105 C, wcs passives), slow_cold (ss, 1.08/3.00 V, -40 C, wcs passives) and
-fast_cold (ff, 1.32/3.60 V, -40 C, bcs passives). The table gives each row
-of the specification with its worst value over the corners and points that
-the row names.
+fast_cold (ff, 1.32/3.60 V, -40 C, bcs passives). The rows on the drawn
+blocks alone (section 11) also run at ff and 105 C with bcs passives at
+1.08/3.00 V and 1.32/3.60 V. The table gives each row of the specification
+with its worst value over the corners and points that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -239,27 +270,27 @@ the row names.
      - Source
    * - driver settling, 0.5 V step, 45 ns
      - within +-0.5 mV
-     - 0.235 mV
+     - 0.274 mV
      - slow_hot, 1.0 to 0.5 V
      - extracted
    * - settling at 10 MS/s (stretch), 22.5 ns
      - within +-0.5 mV
-     - 9.76 mV, missed
+     - 10.13 mV, missed
      - slow_hot, 0.5 to 1.0 V
      - extracted
    * - settling of a full-range step, 45 and 50 ns (beyond the specification)
      - within +-0.5 mV
-     - 0.341 mV
+     - 0.358 mV
      - slow_hot, 0.15 to 1.0 V, 45 ns
      - extracted
    * - phase margin, track and hold
      - at least 55 deg (60 deg beyond the specification)
-     - 61.5 deg
+     - 61.6 deg
      - fast_cold, track, 1.0 V
      - extracted
    * - open-loop DC gain
      - at least 66 dB
-     - 84.1 dB
+     - 83.7 dB (74.1 dB on the drawn driver alone at ff, 105 C, 3.6 V)
      - slow_hot, 0.15 V
      - extracted
    * - bias start-up, current 10 us after VDDH
@@ -269,27 +300,27 @@ the row names.
      - extracted
    * - offset after trim, 30 samples
      - within +-1.2 mV
-     - 0.96 mV (-0.40 to +0.96)
+     - 0.87 mV (-0.35 to +0.87)
      - typical, 27 C
      - extracted
    * - offset before trim, 30 samples (reported)
      - none
-     - -6.6 to +15.0 mV, mean +1.41 mV
+     - -9.98 to +10.54 mV, mean +0.44 mV
      - typical, 27 C
      - extracted
    * - drift of the trimmed offset, -40 to 105 C
      - at most 3.5 mV
-     - 2.34 mV
+     - 1.95 mV
      - typical
      - extracted
    * - SNDR, -2 dBFS near 1 MHz
      - at least 56 dB
-     - 58.6 dB (58.6 to 59.3)
+     - 58.5 dB (58.5 to 59.2)
      - slow_hot
      - model
    * - SNDR (stretch)
      - at least 58 dB
-     - 58.6 dB
+     - 58.5 dB
      - slow_hot
      - model
    * - model agreement on the DC set
@@ -299,17 +330,17 @@ the row names.
      - model and transistors
    * - transistor sine, 64 samples, noiseless
      - at least 54 dB
-     - 57.9 dB
+     - 58.5 dB
      - typical
      - transistors
    * - INL over a slow ramp, 24 conversions
      - at most 2 LSB
-     - 0.54 LSB
-     - slow_hot
+     - 0.65 LSB
+     - typical
      - transistors
    * - power, both supplies at 5 MS/s
      - at most 3.5 mW
-     - 2.97 mW
+     - 3.00 mW
      - typical
      - transistors
    * - SAR control, self-checking bench
@@ -324,12 +355,12 @@ the row names.
      - Icarus
    * - SAR control, stock OpenROAD flow
      - 0 violations, slack at least 0
-     - 0, setup 0.368/0.911 ns, hold 0.247/0.148 ns (slow/fast)
+     - 0, setup 0.368/0.819 ns, hold 0.281/0.149 ns (slow/fast)
      - 80 MHz, 5% derate
      - routed layout
 
-The power splits into 2.87 mW from VDDH (driver, bias and level shifters),
-0.04 mW from VDD for the analog side (comparator, array drivers and
+The power splits into 2.89 mW from VDDH (driver, bias and level shifters),
+0.05 mW from VDD for the analog side (comparator, array drivers and
 interface cells) and 0.07 mW for the synthesized control on kit cells.
 
 The project adds rows of its own, given in the next table.
@@ -348,7 +379,7 @@ The project adds rows of its own, given in the next table.
      - typical, 0.25, 0.95 and 0.55 V, three conversions each
    * - top plate quiet at the end of a long track
      - at most 1 mV
-     - 0.51 mV peak to peak
+     - 0.50 mV peak to peak
      - fast_cold, 1.0 V
    * - driver noise sampled on the array
      - at most 160 uV
@@ -356,8 +387,16 @@ The project adds rows of its own, given in the next table.
      - slow_hot, 0.575 V
    * - comparator input noise
      - at most 210 uV
-     - 117 uV
+     - 124 uV
      - slow_hot
+   * - a 0.3 mV decision taken by the control's flop
+     - taken
+     - taken
+     - every corner
+   * - that decision at the flop's D ahead of its clock edge
+     - at least 0.4 ns
+     - 0.89 ns
+     - slow_cold
    * - noise above 10 GHz
      - at most 1%
      - 0.13%
@@ -366,9 +405,9 @@ The project adds rows of its own, given in the next table.
      - 0.95 to 1.05
      - 1.0009
      - fast_cold
-   * - trim step at 27 C (reported, make trim-step, before the sampling path was drawn)
+   * - trim step at 27 C (reported, make trim-step, before the comparator was resized)
      - none
-     - 0.97 to 1.85 mV
+     - 1.07 to 2.18 mV, mean 1.41 mV
      - typical, 30 samples
    * - LU.b and wide-metal spacing on the drawn GDS
      - 0
@@ -472,10 +511,9 @@ array is drawn.
 The channel offset (driver, comparator, VCM divider and switch pedestal) is
 trimmed once at test, at 27 C, by a 5-bit code on TRIM[4:0]. The code acts
 on the driver's first-stage load through five binary-weighted auxiliary
-pairs driven from a divider of VREF, so the step (1.41 mV on average, 0.97
-to 1.85 mV over the samples at 27 C beside the trimmed codes, and 2.1 mV
-at the carry from code 15 to 16 on one sample) changes by under 1% on
-average from -40 to 105 C. Raising
+pairs driven from a divider of VREF, so the step (1.41 mV on average and
+1.10 to 2.09 mV over the samples at 27 C) changes by under 1% on average
+from -40 to 105 C. Raising
 the code lowers the channel's trip point. The tester takes the steps below.
 
 1. Hold the array at mid-scale and apply VIN = VCM + 1.0 mV, half of the
@@ -485,10 +523,10 @@ the code lowers the channel's trip point. The tester takes the steps below.
 3. Store the code. It leaves an offset between 1.0 mV less the local step
    and 1.0 mV, so within -1.1 to +1.0 mV for steps up to 2.1 mV.
 
-Over 30 mismatch samples the untrimmed offset spans -6.6 to +15.0 mV with a
-mean of +1.41 mV, and the trimmed offset -0.40 to +0.96 mV (the trim
+Over 30 mismatch samples the untrimmed offset spans -9.98 to +10.54 mV with
+a mean of +0.44 mV, and the trimmed offset -0.35 to +0.87 mV (the trim
 histogram in section 10). With the 27 C code, the trimmed offset of each
-sample moves by at most 2.34 mV from -40 to 105 C. The step is measured
+sample moves by at most 1.95 mV from -40 to 105 C. The step is measured
 outside CI (make trim-step, design notes section 10).
 
 9 Model and noise
@@ -518,26 +556,26 @@ conversion.
      - 135 uV
      - 110 uV
      - 32 uV
-     - +1.06 mV
+     - +0.49 mV
      - 58.8 dB
    * - slow_hot
      - 145 uV
-     - 117 uV
+     - 124 uV
      - 34 uV
-     - +0.75 mV
-     - 58.6 dB
+     - +0.52 mV
+     - 58.5 dB
    * - slow_cold
      - 112 uV
-     - 73 uV
+     - 75 uV
      - 27 uV
-     - +0.64 mV
-     - 59.3 dB
+     - +0.55 mV
+     - 59.2 dB
    * - fast_cold
      - 127 uV
-     - 103 uV
+     - 102 uV
      - 30 uV
-     - +1.28 mV
-     - 59.1 dB
+     - +0.47 mV
+     - 58.9 dB
 
 The model converts a 4096-sample coherent sine (819 cycles, 0.99976 MHz, at
 -2 dBFS of the 1.0 V span around 0.575 V) for its SNDR, and it converts the
@@ -548,9 +586,8 @@ set in three runs side by side (0.15 V with the inputs around the first
 transition, those around the second, and those around the third with 0.99
 and 1.0 V), each from its own power-up, and the model converts the same
 three lists, each from its own reset. The codes agree
-within 1 LSB at every corner. The model's transitions lie about half an LSB
-from the transistors', because the model takes VCM from the operating
-point without the comparator's kick during the decisions.
+within 1 LSB at every corner, and at typical they differ at one input of
+the twelve.
 
 10 Typical curves
 =================
@@ -604,7 +641,8 @@ charge dummy is interleaved with the pass NMOS, and one level-shifter cell
 serves the sample phase and the five trim bits. Every block passes the
 kit's DRC and matches its schematic in LVS. The array is not drawn yet.
 The table gives the drawn blocks and their own rows, from ``signoff run
-signoff/core.toml`` in the same CI run. The switch's row is judged on an
+signoff/core.toml`` in the same CI run, at the four corners of section 6
+and at ff and 105 C with bcs passives at 1.08/3.00 V and 1.32/3.60 V. The switch's row is judged on an
 extraction with resistance, the others on extractions with capacitance
 only. No block has an N+ area beyond 20 um of a substrate tie (LU.b) or a
 gap under the wide-metal space, as a script of the project's own measures
@@ -617,14 +655,14 @@ on the GDS.
      - Size
      - Row
    * - driver
-     - 263.0 x 132.5 um
-     - open-loop DC gain with the drawn bias at 0.15, 0.575 and 1.0 V, at least 66 dB: 84.1 dB at slow_hot, 0.15 V
+     - 278.4 x 133.7 um
+     - open-loop DC gain with the drawn bias at 0.15, 0.575 and 1.0 V, at least 66 dB: 74.1 dB at ff, 105 C, 3.6 V, 0.15 V (83.7 dB at slow_hot)
    * - bias
      - 75.3 x 64.0 um
      - current 10 us after VDDH with the drawn driver as load, 1 and 100 us ramps, at least 5 uA: 11.1 uA at slow_hot, 1 us
    * - comparator
-     - 51.3 x 41.8 um
-     - input-referred noise from .noise at the integration operating point, at most 250 uV rms: 117 uV at slow_hot
+     - 53.3 x 41.8 um
+     - input-referred noise from .noise at the integration operating point, at most 250 uV rms: 152 uV at ff, 105 C, 3.6 V (124 uV at slow_hot)
    * - level_shifter
      - 36.0 x 15.4 um
      - larger of the two delays into the switch's gates, at most 2 ns: 1.70 ns at slow_hot

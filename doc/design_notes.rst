@@ -620,7 +620,9 @@ extracted, and 0.62 ns for a 0.1 mV decision), and the constraints take
 dec at 11.2 ns. The stock flow then routes the dec path with 0.41 ns of
 setup slack at the slow library. The comparator's noise estimate at
 slow_hot rose from 117 to 124 uV, because the larger tail shortens the
-integration.
+integration, and it is 152 uV at ff, 105 C and 3.6 V, a corner that the
+core configuration gained with section 2.11. The clean-clone CI run of
+9a48976 gave the same decision figures at every corner.
 
 The merged netlist decides about 0.2 ns sooner than the one with every
 finger as extracted. The kit's PSP model gives a device of ng fingers less
@@ -1321,8 +1323,11 @@ copies at once took 72 to 78 s each, while the same bench's runs took 39
 to 50 s on eight loaded cores in the run of dad5543. This factor of about
 1.6 accounts for the rise from 198.7 CPU-minutes, so the run's length on
 this host does not measure a change of the design. The last run, of
-6e2a1a6, took 44.7 minutes and 307.2 CPU-minutes (section 7
-of the README).
+6e2a1a6, took 44.7 minutes and 307.2 CPU-minutes. The clean-clone run of
+9a48976, with the decision bench and the core configuration's two fast and
+hot corners, took 30.4 minutes and 211.8 CPU-minutes (section 7 of the
+README), and the runs of its five longest benches were 30 to 36% shorter
+than in the run of 6e2a1a6.
 
 12 Model
 ========

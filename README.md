@@ -50,7 +50,7 @@ Every row of the specification and both rows beyond it are met, and the
 macro's sign-off ends in `SIGNOFF PASS`. The core configuration ends in
 `SIGNOFF OPEN`, with only the array's rows open until it is drawn
 (section 8). The figures come from one `.ci/run` on a clean clone of commit
-6e2a1a6 on 2026-12-26 (`signoff run signoff/rivet.toml` and `signoff run
+9a48976 on 2026-12-26 (`signoff run signoff/rivet.toml` and `signoff run
 signoff/core.toml`). The bias, driver, level shifters, switch and
 comparator are simulated from their extracted layouts (capacitance only,
 parallel fingers merged), and the array from its schematic with junction
@@ -64,52 +64,57 @@ noise figures are estimates from .noise. The datasheet
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| settling | within +-0.5 mV | 0.235 mV | slow_hot, 1.0 to 0.5 V | extracted |
-| settling_10msps (stretch) | within +-0.5 mV | 9.76 mV, missed | slow_hot, 0.5 to 1.0 V, 22.5 ns | extracted |
-| settling_full_range | within +-0.5 mV | 0.341 mV | slow_hot, 0.15 to 1.0 V, 45 ns | extracted |
-| phase_margin | at least 55 deg | 61.5 deg | fast_cold, track, 1.0 V | extracted |
-| phase_margin_60 | at least 60 deg | 61.5 deg | fast_cold, track, 1.0 V | extracted |
-| dc_gain | at least 66 dB | 84.1 dB | slow_hot, track, 0.15 V | extracted |
+| settling | within +-0.5 mV | 0.274 mV | slow_hot, 1.0 to 0.5 V | extracted |
+| settling_10msps (stretch) | within +-0.5 mV | 10.13 mV, missed | slow_hot, 0.5 to 1.0 V, 22.5 ns | extracted |
+| settling_full_range | within +-0.5 mV | 0.358 mV | slow_hot, 0.15 to 1.0 V, 45 ns | extracted |
+| phase_margin | at least 55 deg | 61.6 deg | fast_cold, track, 1.0 V | extracted |
+| phase_margin_60 | at least 60 deg | 61.6 deg | fast_cold, track, 1.0 V | extracted |
+| dc_gain | at least 66 dB | 83.7 dB | slow_hot, track, 0.15 V | extracted |
 | startup | at least 5 uA | 11.1 uA | slow_hot, 1 us ramp | extracted |
-| offset_trimmed | within +-1.2 mV | 0.96 mV (-0.40 to +0.96) | typical, 30 samples | extracted |
-| offset_untrimmed (reported) | none | -6.6 to +15.0 mV, mean +1.41 mV | typical, 30 samples | extracted |
-| offset_drift | at most 3.5 mV | 2.34 mV | typical, 30 samples | extracted |
-| sndr | at least 56 dB | 58.6 dB (58.6 to 59.3) | slow_hot | model |
-| sndr_58 (stretch) | at least 58 dB | 58.6 dB | slow_hot | model |
+| offset_trimmed | within +-1.2 mV | 0.87 mV (-0.35 to +0.87) | typical, 30 samples | extracted |
+| offset_untrimmed (reported) | none | -9.98 to +10.54 mV, mean +0.44 mV | typical, 30 samples | extracted |
+| offset_drift | at most 3.5 mV | 1.95 mV | typical, 30 samples | extracted |
+| sndr | at least 56 dB | 58.5 dB (58.5 to 59.2) | slow_hot | model |
+| sndr_58 (stretch) | at least 58 dB | 58.5 dB | slow_hot | model |
 | model_agreement | at most 1 LSB | 1 LSB | every corner | model and transistors |
-| conversion_sine | at least 54 dB | 57.9 dB | typical | transistors |
-| conversion_ramp | at most 2 LSB | 0.54 LSB | slow_hot | transistors |
-| power | at most 3.5 mW | 2.97 mW | typical | transistors |
+| conversion_sine | at least 54 dB | 58.5 dB | typical | transistors |
+| conversion_ramp | at most 2 LSB | 0.65 LSB | typical | transistors |
+| power | at most 3.5 mW | 3.00 mW | typical | transistors |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown bits | no corner | Verilator, Icarus |
 | flow_routing | 0 violations | 0 | stock OpenROAD flow | routed layout |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.368 ns, 0.247 ns | slow library, 5% derate | routed layout |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.911 ns, 0.148 ns | fast library, 5% derate | routed layout |
-| driver_gain (core) | at least 66 dB | 84.1 dB | slow_hot, 0.15 V | extracted |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.368 ns, 0.281 ns | slow library, 5% derate | routed layout |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.819 ns, 0.149 ns | fast library, 5% derate | routed layout |
+| driver_gain (core) | at least 66 dB | 74.1 dB | fast_hot_high, 0.15 V | extracted |
 | bias_startup (core) | at least 5 uA | 11.1 uA | slow_hot, 1 us ramp | extracted |
 | shifter_delay (core) | at most 2 ns | 1.70 ns | slow_hot | extracted |
 | switch_ron (core) | at most 120 Ohm | 115.4 Ohm | slow_hot, 1.0 V | extracted with resistance |
-| comparator_noise_drawn (core) | at most 250 uV | 117 uV | slow_hot | extracted |
+| comparator_noise_drawn (core) | at most 250 uV | 152 uV | fast_hot_high | extracted |
 | cdac_dnl (core, open) | at most 0.5 LSB | 0.334 LSB | typical, 30 samples | schematic, every unit |
-| cdac_attenuation (own, core, open) | at least 0.91 | 0.938 | fast_cold | schematic array, drawn switch and comparator |
+| cdac_attenuation (own, core, open) | at least 0.91 | 0.938 | fast_hot_low | schematic array, drawn switch and comparator |
 | sequence_spread (own) | at most 1 LSB | 1 LSB | typical | transistors |
-| track_quiet (own) | at most 1 mV | 0.51 mV | fast_cold, 0.5 to 1.0 V | extracted |
+| track_quiet (own) | at most 1 mV | 0.50 mV | fast_cold, 0.5 to 1.0 V | extracted |
 | driver_noise (own) | at most 160 uV | 143 uV | slow_hot, 0.575 V | extracted |
-| comparator_noise (own) | at most 210 uV | 117 uV | slow_hot | extracted |
+| comparator_noise (own) | at most 210 uV | 124 uV | slow_hot | extracted |
+| decision_taken (own) | at least 1 | 1 | every corner, 0.3 mV | extracted comparator, kit cells |
+| decision_setup (own) | at least 0.4 ns | 0.89 ns | slow_cold, 0.3 mV | extracted comparator, kit cells |
 | noise_band, resistor_noise (own) | at most 1 %, 0.95 to 1.05 | 0.13 %, 1.0009 | fast_cold | extracted |
 | latchup_reach, wide_metal_space (own, core) | 0 | 0, 0 | drawn GDS | layout |
 
-The power splits into 2.87 mW from VDDH (driver, bias, level shifters),
-0.04 mW from VDD for the analog side and 0.07 mW for the synthesized
+The power splits into 2.89 mW from VDDH (driver, bias, level shifters),
+0.05 mW from VDD for the analog side and 0.07 mW for the synthesized
 control on kit cells. The ramp puts the transfer at 5.8 to 7.1% gain error
 and an offset of -85 to -93 LSB (input referred, at VIN = 0) over the
 corners, from the top-plate attenuation and VCM = 0.55 VREF, and the model
-gives 5.7 to 6.9% and -84 to -92 LSB. The model's noise terms at slow_hot
-are 145 uV sampled on the array, 117 uV at the comparator and 34 uV from
-the VCM divider. Outside CI, make trim-step gave a trim step of 0.97 to
-1.85 mV at 27 C over the 30 samples (1.41 mV on average) on the design
-before the comparator, switch and level shifters were drawn. The trim
-search of the CI run left -0.40 to +0.96 mV with its input 1.0 mV above
-VCM (design notes 10.1).
+gives 5.7 to 6.9% and -84 to -91 LSB. The model's noise terms at slow_hot
+are 145 uV sampled on the array, 124 uV at the comparator and 34 uV from
+the VCM divider. The core configuration adds two corners to the four of
+the macro, fast_hot_low (ff, 1.08/3.00 V, 105 C, bcs passives) and
+fast_hot_high (ff, 1.32/3.60 V, 105 C, bcs passives), where the driver's
+gain at 0.15 V out is least. Outside CI, make trim-step gave a mean trim
+step of 1.41 mV at -40, 27 and 105 C (1.07 to 2.18 mV over the 30 samples)
+with the present driver, before the comparator was resized and the trim
+fixture's output latch was held. The trim search of the CI run left -0.35
+to +0.87 mV with its input 1.0 mV above VCM (design notes 10.1).
 
 ## 3 Absolute maximum ratings
 
@@ -143,9 +148,9 @@ every drawn GDS. The pictures below are written by `make layout-png`.
 
 | Block | Area | Picture |
 |---|---|---|
-| driver | 263.0 x 132.5 um (34857 um2) | `doc/driver_layout.png` |
+| driver | 278.4 x 133.7 um (37237 um2) | `doc/driver_layout.png` |
 | bias | 75.3 x 64.0 um (4818 um2) | `doc/bias_layout.png` |
-| comparator | 51.3 x 41.8 um (2142 um2) | `doc/comparator_layout.png` |
+| comparator | 53.3 x 41.8 um (2228 um2) | `doc/comparator_layout.png` |
 | level_shifter | 36.0 x 15.4 um (554 um2) | `doc/level_shifter_layout.png` |
 | sample_switch | 27.2 x 10.6 um (289 um2) | `doc/sample_switch_layout.png` |
 
@@ -241,38 +246,33 @@ which makes those runs longer.
 
 | Bench | Runs | Time of one run | Sum over the runs |
 |---|---|---|---|
-| adc_ramp | 4 | 18.5 to 19.5 min | 75.4 min |
-| trim | 30 | 118 to 202 s | 73.5 min |
-| settle | 48 | 54 to 75 s | 53.4 min |
-| adc_sine | 1 | 32.8 min (two halves side by side for 24.9 min, then the control on kit cells for 7.9 min) | 32.8 min |
-| model | 4 | 329 to 437 s | 26.4 min |
-| adc_sequence | 1 | 2.8 min (three levels side by side) | 2.8 min |
-| flow | 1 | 1.8 min | 1.8 min |
-| startup | 8 | 13 to 18 s | 2.1 min |
-| loop | 24 | 2 to 6 s | 1.3 min |
-| noise_driver, noise_comparator | 20 | 2 to 6 s | 1.3 min |
+| trim | 30 | 82 to 151 s | 51.2 min |
+| adc_ramp | 4 | 11.5 to 13.3 min | 48.6 min |
+| settle | 48 | 37 to 57 s | 34.3 min |
+| adc_sine | 1 | 22.7 min (two halves side by side for 16.5 min, then the control on kit cells for 6.1 min) | 22.7 min |
+| model | 4 | 194 to 305 s | 17.6 min |
+| adc_sequence | 1 | 1.8 min (three levels side by side) | 1.8 min |
+| startup | 8 | 10 to 12 s | 1.4 min |
+| flow | 1 | 1.2 min | 1.2 min |
+| loop | 24 | 2 to 5 s | 1.1 min |
+| noise_driver, noise_comparator | 20 | 2 to 4 s | 0.9 min |
+| decision | 4 | 5 to 7 s | 0.4 min |
 | logic | 1 | under 1 s | 0.0 min |
-| faults: array driver (model, 4 corners, two at a time) | 4 | up to 203 s | 12.7 min |
-| faults: start-up, logic | 15 | up to 13 s | 1.6 min |
-| core configuration | 1 sign-off | 34 s (201 CPU-s), its three faults included | 0.6 min |
-| total of the runs | | | 285 min |
+| faults: array driver (model, 4 corners, two at a time) | 4 | up to 153 s | 9.8 min |
+| faults: start-up, logic | 9 | up to 11 s | 1.2 min |
+| core configuration, six corners | 1 sign-off | 36 s (218 CPU-s), its three faults included | 0.6 min |
+| total of the runs | | | 192.8 min |
 
-`.ci/run` took 44.7 minutes and 307.2 CPU-minutes in all (its own
-`/usr/bin/time`: 18351 s user and 79 s system), against the 30 minutes
-and 200 CPU-minutes that CI may use, so both limits are missed on this
-host. The host took 275 s of the eight cores' time during the run (steal
-time in /proc/stat). The host ran about 1.6 times slower than in the
-previous landing's run of dad5543 (28.7 minutes and 198.7 CPU-minutes): the
-settle deck of 0395d34, timed on this host the same day, took 58 to 64 s
-alone and 72 to 78 s with eight copies at once, where that run's settle
-runs took 39 to 50 s on eight loaded cores. The drawn blocks' extractions
-left the Newton iterations of the converter decks almost unchanged, and a
-20 ns largest time step in the settle and converter decks cut the quiet
-power-up and idle stretches (the settle run's iterations by 16%, the
-model's DC-set runs by about 40%). A first run of this landing (1ffc176)
-took 49.0 minutes and 323.7 CPU-minutes. Design notes 11.10 records the
-measurements. Further savings that keep every figure's accuracy were not
-found in this landing, so the time limits stay open (section 8).
+`.ci/run` took 30.4 minutes and 211.8 CPU-minutes in all (its own
+`/usr/bin/time`: 12634 s user and 75 s system), against the 30 minutes
+and 200 CPU-minutes that CI may use, so both limits are missed, by 1% and
+6%. The previous landing's run of 6e2a1a6 took 44.7 minutes and 307.2
+CPU-minutes on a host that ran about 1.6 times slower (design notes
+11.10), and the run of dad5543 before it 28.7 minutes and 198.7
+CPU-minutes. This landing adds the decision bench (0.4 min) and two
+corners to the core configuration. Further savings that keep every
+figure's accuracy were not sought in this landing, so the time limits stay
+open (section 8).
 
 ## 8 Open items
 
@@ -287,10 +287,9 @@ project's own) are met on its schematic by the array bench
 so the core's sign-off ends in `SIGNOFF OPEN` while they are listed.
 These findings stay open, the first in `signoff/pending` and the others without a row:
 
-- The last CI run took 44.7 minutes and 307.2 CPU-minutes on a host that
-  ran about 1.6 times slower than that of the previous run, against 30
-  minutes and 200 CPU-minutes (section 7, design notes 11.10). It stands
-  in `signoff/pending` as the project's own row ci_time.
+- The last CI run took 30.4 minutes and 211.8 CPU-minutes, against 30
+  minutes and 200 CPU-minutes (section 7). It stands in `signoff/pending`
+  as the project's own row ci_time.
 - The rising full-range step at slow_hot meets its row but not the
   settling budget's slew, overshoot and time-constant terms (design notes
   2.10).
