@@ -38,9 +38,10 @@ xdut vddh vdd 0 vref vin clk_pin
 
 * The operating point of the driver failed at some corners and inputs from
 * a zero start. A guess for the trim divider nodes (0.545 and 0.455 V) is enough.
+.nodeset v(xdut.xchannel.xdrv.hi)=0.545 v(xdut.xchannel.xdrv.lo)=0.455
+
 * The comparator's output latch starts from a held 0, because at the
 * operating point it rests at its balanced midpoint, where a node set does
 * not move it, and it would fall to one side during the decision, kicking the
 * regeneration nodes.
-.nodeset v(xdut.xchannel.xdrv.hi)=0.545 v(xdut.xchannel.xdrv.lo)=0.455
 .ic v(xdut.dec)=0 v(xdut.xchannel.outn)={vdd}

@@ -30,8 +30,8 @@ set_load 0.010 [all_outputs]
 # ----------------------------------------------------------------------------
 # The comparator is clocked from the clk net ahead of this block's tree
 # (clock gate on clk and idle), so every port delay counts from the edge at
-# the clk port. dec is valid 11.2 ns after the rising edge: the decision
-# bench's slowest corner (slow_cold, a 0.3 mV decision) rounded up. dec
+# the clk port. dec is valid 11.2 ns after the rising edge, the decision
+# bench's slowest corner (slow_cold, a 0.3 mV decision) rounded up, and
 # holds its value from one decision to the next.
 
 set_input_delay -clock clk -max 11.2 [get_ports dec]
