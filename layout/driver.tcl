@@ -393,17 +393,16 @@ set rvb_x [snap [expr {$rvt_x + 2.95 + 1.0 + 1.97}]]
 place xRVT rppd $rvt_x $resistor_y [list w 0.5 l 27 bar 0 nx 5]
 place xRVB rppd $rvb_x $resistor_y [list w 0.5 l 28 bar 0 nx 3]
 
-proc bar_join {cx count l first sign} {
-    global bar_pitch resistor_y
-    set y  [snap [expr {$resistor_y + $sign * ($l / 2.0 + 0.24)}]]
-    set x0 [snap [expr {$cx + ($first - ($count - 1) / 2.0) * $bar_pitch}]]
-    rect metal2 [expr {$x0 - 0.18}] [expr {$y - 0.185}] [expr {$x0 + $bar_pitch + 0.18}] [expr {$y + 0.185}]
-}
-
 proc bar_end {cx count l bar sign} {
     global bar_pitch resistor_y
     list [snap [expr {$cx + ($bar - ($count - 1) / 2.0) * $bar_pitch}]] \
         [snap [expr {$resistor_y + $sign * ($l / 2.0 + 0.24)}]]
+}
+
+proc bar_join {cx count l first sign} {
+    global bar_pitch
+    lassign [bar_end $cx $count $l $first $sign] x0 y
+    rect metal2 [expr {$x0 - 0.18}] [expr {$y - 0.185}] [expr {$x0 + $bar_pitch + 0.18}] [expr {$y + 0.185}]
 }
 
 foreach {first sign} {0 1 1 -1 2 1 3 -1} {
