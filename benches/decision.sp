@@ -86,7 +86,7 @@ vread_q        read_q        0 {capture + 2n}
 
 .control
 set num_threads=1
-save v(vdd) v(clk_d) v(cmp_clk) v(dec) v(dec_d) v(d) v(q) v(flop_clk) v(top) v(vcm)
+save v(vdd) v(clk_d) v(dec_d) v(d) v(q) v(flop_clk) v(top) v(vcm)
 + v(read_step) v(read_capture) v(read_previous) v(read_residue) v(read_q)
 tran 5p 23.5n 0 5p
 
